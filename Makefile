@@ -1,0 +1,43 @@
+# POLSH: cells, views and sign-off for IHP SG13G2
+
+PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+UV_VERSION = 0.13.15
+IHP_GDSFACTORY_VERSION = 2.0.1
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+UV = build/uv/bin/uv
+CELLS = TAP LSUP_X1
+
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.PHONY: all setup cells signoff test clean
+
+all: signoff
+
+setup: $(VENV)/.done
+
+build/uv/bin/uv:
+	test -n "$(PYTHON312)" || { echo "Python 3.12 not found" >&2; exit 1; }
+	$(PYTHON312) -m venv build/uv
+	build/uv/bin/pip install --quiet uv==$(UV_VERSION)
+
+$(VENV)/.done: requirements.lock pyproject.toml $(UV)
+	rm -rf $(VENV)
+	$(UV) venv --quiet --python $(PYTHON312) $(VENV)
+	VIRTUAL_ENV=$(CURDIR)/$(VENV) $(UV) pip install --quiet -r requirements.lock
+	VIRTUAL_ENV=$(CURDIR)/$(VENV) $(UV) pip install --quiet --no-deps ihp-gdsfactory==$(IHP_GDSFACTORY_VERSION)
+	VIRTUAL_ENV=$(CURDIR)/$(VENV) $(UV) pip install --quiet --no-deps -e .
+	touch $@
+
+cells: setup
+	$(PYTHON) -m polsh build $(CELLS)
+
+signoff: cells
+	signoff run signoff/polsh.toml
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

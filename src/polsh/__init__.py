@@ -1,0 +1,1 @@
+"""Level-shifter and isolation cells for IHP SG13G2."""

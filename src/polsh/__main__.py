@@ -1,0 +1,22 @@
+"""Command line: python -m polsh build CELL ... | views"""
+
+import argparse
+
+from . import build
+
+
+def main(argv=None) -> None:
+    parser = argparse.ArgumentParser(prog="polsh")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_command = commands.add_parser("build", help="layouts and LEF of the named cells into build/")
+    build_command.add_argument("cells", nargs="+")
+    commands.add_parser("views", help="copy the built LEF files over the committed ones")
+    arguments = parser.parse_args(argv)
+    if arguments.command == "build":
+        build.build_all(arguments.cells)
+    else:
+        build.commit_views()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,53 @@
+"""Builds each cell's layout and LEF from its schematic."""
+
+import shutil
+from pathlib import Path
+
+from . import lef, schematic
+from .layouts import tap
+
+FAMILIES = {
+    "TAP": tap,
+}
+
+SUPPLY_PORTS = ("VDD", "VDDH", "VDDF", "VSS", "V13", "V12", "V23")
+OUTPUT_PORTS = ("X", "Y", "OUTP", "OUTN", "OUTPB", "OUTNB", "OUTF")
+
+
+def directions(ports) -> dict:
+    result = {}
+    for port in ports:
+        if port in SUPPLY_PORTS:
+            result[port] = "INOUT"
+        elif port in OUTPUT_PORTS:
+            result[port] = "OUTPUT"
+        else:
+            result[port] = "INPUT"
+    return result
+
+
+def build(cell: str, root: Path = Path(".")) -> Path:
+    if cell not in FAMILIES:
+        raise SystemExit(f"no layout module for {cell}")
+    circuit = schematic.read(root / "cells" / f"{cell}.spice", cell)
+    drawing = FAMILIES[cell].draw(circuit)
+    drawing.finish()
+    gds = drawing.write(root / "build" / "gds" / f"{cell}.gds")
+    macro_class = "CORE WELLTAP" if cell == "TAP" else "CORE"
+    text = lef.cell_abstract(gds, cell, directions(circuit.ports), macro_class)
+    lef.write(root / "build" / "lef" / f"{cell}.lef", text)
+    return gds
+
+
+def build_all(cells, root: Path = Path(".")) -> None:
+    for cell in cells:
+        print(f"{cell}: {build(cell, root)}")
+    lef.write(root / "build" / "lef" / f"{lef.template.SITE_NAME}.lef", lef.site_abstract())
+
+
+def commit_views(root: Path = Path(".")) -> None:
+    """Copies the freshly built LEF files over the committed ones."""
+    (root / "lef").mkdir(exist_ok=True)
+    for path in sorted((root / "build" / "lef").glob("*.lef")):
+        shutil.copy(path, root / "lef" / path.name)
+        print(f"lef/{path.name}")

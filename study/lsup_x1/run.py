@@ -1,0 +1,300 @@
+"""Schematic study of LSUP_X1 against the kit's sg13g2_LevelUp.
+
+Runs the bench deck at the nine corner points and the six cross-supply
+points, measures delays, latch-node excursions, static currents and full
+switching, and writes the short result table beside this script.
+With --trials it runs the candidate sizings in trials/ instead.
+"""
+
+import argparse
+import csv
+import math
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+from spicelib import RawRead
+
+STUDY = Path(__file__).resolve().parent
+ROOT = STUDY.parents[1]
+RUN_DIR = ROOT / "build" / "study" / "lsup_x1"
+DECK = STUDY / "bench.cir.in"
+RESULTS = STUDY / "results.csv"
+TRIAL_RESULTS = STUDY / "trials.csv"
+COMMAND = "/work/main/.venv/bin/python study/lsup_x1/run.py"
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = "ihp-sg13g2"
+KIT = PDK_ROOT / PDK
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+KIT_IO = KIT / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+
+JOBS = 6
+TIMEOUT_S = 300
+HALF_PERIOD = 10e-9
+FIRST_EDGE = 1e-9
+SETTLED_SHARE = 0.1
+DELAY_SHARE = 0.9
+MIN_SWING = 0.05
+
+# Edges of the second input period: A falls at 21 ns (X falls) and rises at 31 ns (X rises)
+FALL_EDGE = FIRST_EDGE + 2 * HALF_PERIOD
+RISE_EDGE = FIRST_EDGE + 3 * HALF_PERIOD
+SETTLED_WINDOWS = [FIRST_EDGE + k * HALF_PERIOD for k in range(1, 5)]
+
+SWITCH_SHARE = 0.1
+EXCURSION_LIMIT = 0.3
+DELAY_LIMIT_NS = 2.0
+STATIC_LIMIT_NA = {-40: 100.0, 27: 100.0, 125: 1000.0}
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    vdd: float
+    vddh: float
+    temp: int
+
+    @property
+    def name(self):
+        temp = f"m{-self.temp}" if self.temp < 0 else str(self.temp)
+        return f"{self.corner}_{self.vdd:.2f}_{self.vddh:.2f}_{temp}".replace(".", "p")
+
+
+@dataclass(frozen=True)
+class Dut:
+    name: str
+    netlist: Path
+    instance: str
+    latch: str
+    latch_n: str
+
+
+TEMPS = (-40, 27, 125)
+PLAN_SUPPLIES = (("tt", 1.20, 3.30), ("ss", 1.08, 3.00), ("ff", 1.32, 3.30))
+CROSS_SUPPLIES = (("ss", 1.08, 3.30), ("ff", 1.32, 3.00))
+POINTS = [Point(c, vdd, vddh, t) for c, vdd, vddh in PLAN_SUPPLIES + CROSS_SUPPLIES for t in TEMPS]
+
+LSUP = Dut("LSUP_X1", ROOT / "cells" / "LSUP_X1.spice",
+           "XDUT a x vdd vddh 0 LSUP_X1", "xdut.latch", "xdut.latch_n")
+LEVELUP = Dut("sg13g2_LevelUp", KIT_IO,
+              "XDUT vdd vddh 0 a x sg13g2_LevelUp", "xdut.lvld", "xdut.lvld_n")
+
+
+# Waveform measures
+
+def read_raw(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"raw file {path} is missing")
+    try:
+        raw = RawRead(path, verbose=False, dialect="ngspice")
+    except Exception as error:
+        raise MeasurementError(f"raw file {path} cannot be read: {error}") from error
+    points = int(raw.get_raw_property("No. Points"))
+    available = {name.lower() for name in raw.get_trace_names()}
+    waves = {}
+    for name in names:
+        if name.lower() not in available:
+            raise MeasurementError(f"raw file {path} has no trace {name}")
+        wave = np.real(np.asarray(raw.get_trace(name).get_wave(), dtype=complex))
+        if len(wave) != points:
+            raise MeasurementError(f"raw file {path} holds {len(wave)} of {points} points of {name}")
+        waves[name] = wave
+    return waves
+
+
+def settled_level(time, wave, start, stop):
+    window = (time >= stop - SETTLED_SHARE * (stop - start)) & (time <= stop)
+    if not window.any():
+        raise MeasurementError(f"no samples between {start:g} s and {stop:g} s")
+    return float(np.mean(wave[window]))
+
+
+def crossing(time, wave, level, after, rising):
+    start = int(np.searchsorted(time, after))
+    above = wave[start:] >= level
+    if rising:
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(hits) == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasurementError(f"no {direction} crossing of {level:.4g} after {after:g} s")
+    k = start + int(hits[0])
+    t0, t1, v0, v1 = time[k], time[k + 1], wave[k], wave[k + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def swing(time, wave, edge, half_period):
+    before = settled_level(time, wave, edge - half_period, edge)
+    after = settled_level(time, wave, edge, edge + half_period)
+    if abs(after - before) < MIN_SWING:
+        raise MeasurementError(f"no swing at {edge:g} s ({before:.4g} V to {after:.4g} V)")
+    return before, after
+
+
+def edge_delay(time, source, target, edge, half_period):
+    """Delay from the source's 50% point to the target's 90% point, each of its own swing."""
+    s0, s1 = swing(time, source, edge, half_period)
+    x0, x1 = swing(time, target, edge, half_period)
+    start = crossing(time, source, s0 + 0.5 * (s1 - s0), edge, s1 > s0)
+    stop = crossing(time, target, x0 + DELAY_SHARE * (x1 - x0), start, x1 > x0)
+    return stop - start
+
+
+def excursion(waves, low, high):
+    """Worst excursion of any node below low and above high, positive past the rail."""
+    under = max(low - float(np.min(wave)) for wave in waves)
+    over = max(float(np.max(wave)) - high for wave in waves)
+    return under, over
+
+
+def switches(time, wave, low, high):
+    margin = SWITCH_SHARE * (high - low)
+    levels = [settled_level(time, wave, stop - HALF_PERIOD, stop) for stop in SETTLED_WINDOWS]
+    lows, highs = levels[0::2], levels[1::2]
+    return all(abs(v - low) <= margin for v in lows) and all(abs(v - high) <= margin for v in highs)
+
+
+# Runs
+
+def write_deck(dut, point, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.raw"):
+        old.unlink()
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    text = Template(DECK.read_text()).substitute(
+        dut=dut.name, point=point.name, corner=point.corner, temp=point.temp,
+        vdd=f"{point.vdd:.2f}", vddh=f"{point.vddh:.2f}",
+        stdcell=STDCELL, dut_file=dut.netlist, dut_instance=dut.instance,
+        latch=dut.latch, latch_n=dut.latch_n)
+    (folder / "bench.cir").write_text(text)
+
+
+def simulate(folder):
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode} in {folder}")
+
+
+def static_na(folder, point):
+    currents = {}
+    for state in ("a_low", "a_high"):
+        waves = read_raw(folder / f"op_{state}.raw", ["i(vvdd)", "i(vvddh)"])
+        currents[f"i_vdd_{state}_na"] = -waves["i(vvdd)"][0] * 1e9
+        currents[f"i_vddh_{state}_na"] = -waves["i(vvddh)"][0] * 1e9
+    return currents
+
+
+def measure(dut, point, folder):
+    latch, latch_n = f"v({dut.latch})", f"v({dut.latch_n})"
+    waves = read_raw(folder / "tran.raw", ["time", "v(a)", "v(x)", latch, latch_n])
+    time, a, x = waves["time"], waves["v(a)"], waves["v(x)"]
+    row = {"dut": dut.name, "corner": point.corner, "vdd": point.vdd,
+           "vddh": point.vddh, "temp": point.temp}
+    misses = []
+
+    for key, edge in (("d1_ns", RISE_EDGE), ("d2_ns", FALL_EDGE)):
+        try:
+            row[key] = edge_delay(time, a, x, edge, HALF_PERIOD) * 1e9
+        except MeasurementError:
+            row[key] = math.nan
+        if not row[key] <= DELAY_LIMIT_NS:
+            misses.append(key)
+
+    row["under_v"], row["over_v"] = excursion([waves[latch], waves[latch_n]], 0.0, point.vddh)
+    if row["under_v"] >= EXCURSION_LIMIT:
+        misses.append("under")
+    if row["over_v"] >= EXCURSION_LIMIT:
+        misses.append("over")
+
+    row.update(static_na(folder, point))
+    limit = STATIC_LIMIT_NA[point.temp]
+    for supply in ("vdd", "vddh"):
+        worst = max(row[f"i_{supply}_a_low_na"], row[f"i_{supply}_a_high_na"])
+        if worst > limit:
+            misses.append(f"static_{supply}")
+
+    row["switches"] = switches(time, x, 0.0, point.vddh)
+    if not row["switches"]:
+        misses.append("switch")
+    row["misses"] = " ".join(misses)
+    return row
+
+
+def run_point(dut, point, tag):
+    folder = RUN_DIR / tag / point.name
+    write_deck(dut, point, folder)
+    simulate(folder)
+    return measure(dut, point, folder)
+
+
+def run_all(duts_and_tags):
+    jobs = [(dut, point, tag) for dut, tag in duts_and_tags for point in POINTS]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(lambda job: run_point(*job), jobs))
+
+
+# Tables
+
+COLUMNS = ["dut", "corner", "vdd", "vddh", "temp", "d1_ns", "d2_ns", "under_v", "over_v",
+           "i_vdd_a_low_na", "i_vdd_a_high_na", "i_vddh_a_low_na", "i_vddh_a_high_na",
+           "switches", "misses"]
+FORMATS = {"vdd": "{:.2f}", "vddh": "{:.2f}", "d1_ns": "{:.3f}", "d2_ns": "{:.3f}",
+           "under_v": "{:.3f}", "over_v": "{:.3f}", "i_vdd_a_low_na": "{:.3g}",
+           "i_vdd_a_high_na": "{:.3g}", "i_vddh_a_low_na": "{:.3g}", "i_vddh_a_high_na": "{:.3g}"}
+
+
+def write_table(path, rows, command):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# generated by {command} from /work/main; do not edit\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        for row in rows:
+            writer.writerow([FORMATS.get(c, "{}").format(row[c]) for c in COLUMNS])
+
+
+def trial_duts():
+    duts = []
+    for netlist in sorted((STUDY / "trials").glob("*.spice")):
+        duts.append((Dut(netlist.stem, netlist, LSUP.instance, LSUP.latch, LSUP.latch_n),
+                     f"trials/{netlist.stem}"))
+    return duts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--trials", action="store_true", help="run the candidate sizings in trials/")
+    args = parser.parse_args(argv)
+
+    if args.trials:
+        rows = run_all(trial_duts())
+        write_table(TRIAL_RESULTS, rows, f"{COMMAND} --trials")
+    else:
+        rows = run_all([(LSUP, "LSUP_X1"), (LEVELUP, "sg13g2_LevelUp")])
+        write_table(RESULTS, rows, COMMAND)
+
+    for row in rows:
+        print(",".join(FORMATS.get(c, "{}").format(row[c]) for c in COLUMNS))
+    misses = [row for row in rows if row["dut"] == "LSUP_X1" and row["misses"]]
+    print(f"LSUP_X1 points with a miss: {len(misses)} of {len(POINTS)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
