@@ -4,10 +4,11 @@ import shutil
 from pathlib import Path
 
 from . import lef, schematic
-from .layouts import tap
+from .layouts import lsup, tap
 
 FAMILIES = {
     "TAP": tap,
+    "LSUP_X1": lsup,
 }
 
 SUPPLY_PORTS = ("VDD", "VDDH", "VDDF", "VSS", "V13", "V12", "V23")
