@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and read a second time later.
+Each finding that held is a row below, with the fix we took and the test or run
+that covers it now. Where that test does not exist yet, the row says so, and
+the missing part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The process specification rates thick oxide for 3.3 V only, and only
+       for NMOS of 0.6 um and PMOS of 0.5 um or longer. VDDH at 3.6 V, or the
+       kit LevelUp's 0.45 um devices, would be over that.
+     - high
+     - VDDH is 3.0, 3.3 and 3.3 V at the three corners. LSUP_X1 uses
+       thick-oxide NMOS of 0.6 um and PMOS of 0.5 um or longer. Peaks are held
+       to 3.6 V and settled levels to 3.3 V.
+     - The lengths are in ``cells/LSUP_X1.spice``, and LVS holds the layout
+       to them. The stress monitor and its rated-length test are not built
+       yet.
+   * - DR2
+     - The latch node that a pull-down releases undershoots VSS by 0.4 to
+       0.6 V, which puts 3.7 to 4.2 V across the opposite PMOS gate.
+     - high
+     - The kick must stay under 0.3 V, which the schematic study checks before
+       layout, trading it against D1 and D2.
+     - The LSUP_X1 schematic study (``doc/lsup_x1_study.rst``). The
+       overstress rows on the extracted cell wait for the stress monitor.
+   * - DR3
+     - At VDDF = 2.4 V the cascodes of the floating shifter see more than
+       1.65 V once kick, bias error and bias dip are added.
+     - high
+     - VDDF is 1.8, 2.0 and 2.2 V, each bias carries about 200 fF per shifter,
+       and the BIASDIV accuracy row is 1% of VDDF.
+     - Not built yet. The bench of BIASDIV with four LSCAS_FLT comes with
+       LSCAS_FLT.
+   * - DR4
+     - A correct pulse-trigger front end leaks 101 to 114 nA at ff and 125 C,
+       over a flat 100 nA limit.
+     - high
+     - The static limit is 100 nA at -40 and 27 C and 1 uA at 125 C for X1
+       cells, four times that for X4 cells.
+     - The LSUP_X1 static rows in ``signoff/polsh.toml``, which wait for the
+       bench.
+   * - DR5
+     - OUTP and OUTN never reach 20% or 80% of a supply, so measures on
+       supply fractions give no figure.
+     - medium
+     - Every level is a share of the pin's own settled swing.
+     - The study's measure function and its reduced-swing test in
+       ``tests/test_study.py``. The bench measures come with the benches.
+   * - DR6
+     - The BIASDIV fault leaves a bias pin with no device, ngspice drops the
+       node and the run is void, which is a crash and not a catch.
+     - medium
+     - Each bias pin carries its decoupling in the bench, and the fault must
+       fail its row with a figure in ``report.json``.
+     - Not built yet.
+   * - DR7
+     - The ntap1 PCell draws nBuLay past its Activ, which broke NBL.c and
+       NBL.d between two other-net wells.
+     - medium
+     - Well ties are drawn as the kit's standard cells draw them, without
+       nBuLay (``doc/template.rst``).
+     - signoff's drc and abutment checks on TAP and LSUP_X1.
+   * - DR8
+     - A bench input of 1.2 V at a 1.32 V corner leaves a PMOS half on and
+       fails the static rows of a correct cell.
+     - low
+     - The input source swings from 0 to the corner's VDD.
+     - The LSUP_X1 schematic study. The benches follow the same rule.
+   * - DR9
+     - LSUP_X1 and LSDN_X1 both compute X = A, so a ring of such pairs cannot
+       oscillate.
+     - low
+     - Each ring is closed through one inverting NAND enable.
+     - Not built yet (release 2).
+   * - DR10
+     - The CI budget summed to exactly the 60-minute limit.
+     - low
+     - CI is planned for 45 minutes on two cores, and each step has its own
+       time-out.
+     - ``.ci/run`` prints the time of each step and stops any step that
+       passes its limit.
+
+Second review
+-------------
+
+These cases came from a second reading of the plan. None of them had been
+simulated when they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - VDD and VDDH are separate supplies, but each corner moves them
+       together, so a low VDD is never simulated against the highest VDDH,
+       where the PMOS loads are strongest against the weakest pull-downs.
+     - high
+     - LSUP cells are also held to their delay and static rows at the slow
+       models with VDD 1.08 V and VDDH 3.3 V, at all three temperatures.
+     - The LSUP_X1 schematic study runs these points. The spec rows
+       ``lsup_x1_*_high_vddh`` wait for the bench.
+   * - S2
+     - toggle_mhz takes its levels from the run it judges, so an output whose
+       swing has collapsed still reaches 10% and 90% of its own swing.
+     - high
+     - The 0% and 100% levels of toggle_mhz come from a slow, fully settled
+       run at the same point, where a full-swing output must settle at its
+       rails.
+     - Not built yet (the toggle bench).
+   * - S3
+     - The stress monitor looks only at gate voltages, so a thin-oxide cascode
+       of LSCAS_FLT conducting with about 2 V from drain to source passes.
+     - medium
+     - The monitor also holds drain-to-source and drain-to-body voltages to
+       the process specification's limits, and the LSCAS_FLT stress bench also
+       runs at the largest Liberty load.
+     - Not built yet (stress monitor and LSCAS_FLT).
+   * - S4
+     - The slow Liberty is at 125 C, but a level shifter driven from 1.08 V can
+       be slowest at -40 C, which no Liberty file would show.
+     - medium
+     - A fourth Liberty at ss, -40 C and VDD 1.08 V is characterised, and the
+       datasheet tells users to include it in setup analysis.
+     - Not built yet (characteriser).
+   * - S5
+     - The die is accepted without the density rules and no step makes fill,
+       so a die can pass here and fail at shuttle submission.
+     - medium
+     - The die script generates fill, and the filled die passes the kit's full
+       DRC, density included, and LVS.
+     - Not built yet (release 2).
+   * - S6
+     - Bias decoupling is not assigned to a cell, so a BIASDIV serving many
+       shifters can be left with too little per shifter while the four-shifter
+       row passes.
+     - medium
+     - Each LSCAS_FLT carries its full 200 fF per bias. The datasheet states
+       the largest number of shifters per BIASDIV, and the stress bench runs
+       with that number.
+     - Not built yet (BIASDIV and LSCAS_FLT).

@@ -1,0 +1,40 @@
+# POLSH
+
+POLSH is a library of level-shifter and isolation cells for the IHP SG13G2 process. Every cell is generated from source. A hand-written SPICE schematic in `cells/` gives the devices and their sizes, a Python layout module in `src/polsh/layouts/` places the kit's SG13_dev PCells on our row template and wires them, and the package writes the LEF abstract from the finished layout. The kit's DRC and LVS and the rest of the sign-off are judged by `signoff`.
+
+The cells built so far are listed below. The plan's other cells, views and benches are rows of `signoff/pending`.
+
+| cell | function | supplies | size (um) |
+|---|---|---|---|
+| TAP | substrate tie | VDD, VSS | 1.44 by 6.72 |
+| LSUP_X1 | X = A, 1.2 V to 3.3 V, cross-coupled | VDD, VDDH, VSS | 12.00 by 6.72 |
+
+The row template is described in `doc/template.rst`, the sizing of LSUP_X1 in `doc/lsup_x1_study.rst`, and the design review in `doc/design_review.rst`.
+
+## Commands
+
+Two commands do everything, and each sets up its own Python environment on a fresh machine.
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds every cell's layout and LEF into `build/`, then runs `signoff run signoff/polsh.toml` |
+| `make test` | runs the package's tests with pytest |
+
+`make setup` alone makes the virtual environment `.venv` from the machine's Python 3.12 with uv, from the pinned `requirements.lock`, and then installs ihp-gdsfactory 2.0.1 without its dependencies. `make cells` rebuilds the layouts and LEFs only, and `.venv/bin/python -m polsh views` copies the built LEFs over the committed ones in `lef/`.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and is needed for `make signoff`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that the library is not signed off yet. `signoff/polsh.limits.toml` holds the kind, kit and corners, and is a locked copy that must not be edited.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.12 and uv | the package and its tests |
+| KLayout 0.30 (the `klayout` Python module) | drawing the layouts |
+| IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | PCells, layer map, models, DRC and LVS decks |
+| ngspice 45 | the schematic study and the benches |
+| signoff, with Magic, Netgen and KLayout | sign-off |
+| GNU make | the two commands above |
+
+Continuous integration runs `.ci/run`, which installs what it needs, rebuilds every cell, runs the sign-off and the tests, and prints `signoff/pending` and the time of each step.
