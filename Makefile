@@ -11,6 +11,10 @@ CELLS = TAP LSUP_X1
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
+# uv trusts its own certificate bundle unless told to use the system store,
+# which is where a site installs its own authority
+export UV_SYSTEM_CERTS = 1
+
 .PHONY: all setup cells signoff test clean
 
 all: signoff
