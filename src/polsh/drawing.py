@@ -172,7 +172,7 @@ class Drawing:
                 rails.insert(shape.to_itype(template.DBU))
         index = self.layout.find_layer(*self.layers["Metal1drawing"])
         if index is not None:
-            for polygon in db.Region(self.top.shapes(index)).merged().not_interacting(rails).each():
+            for polygon in (db.Region(self.top.shapes(index)).merged() - rails).each():
                 box = polygon.bbox().to_dtype(template.DBU)
                 if box.left < template.METAL1_INSET - 1e-6 or box.right > width - template.METAL1_INSET + 1e-6:
                     problems.append(f"Metal1 at {box} is within {template.METAL1_INSET} um of a side")

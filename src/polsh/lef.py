@@ -59,6 +59,8 @@ def cell_abstract(gds, cell_name: str, directions: dict, macro_class: str = "COR
     if outline_index is None or cell.shapes(outline_index).is_empty():
         raise LefError(f"{gds}: {cell_name} has no outline on prBoundary")
     outline = db.Region(cell.shapes(outline_index)).bbox()
+    if outline.left != 0 or outline.bottom != 0:
+        raise LefError(f"{cell_name}: the outline must start at the origin, not at {outline.to_dtype(template.DBU)}")
     width, height = outline.width() * template.DBU, outline.height() * template.DBU
     template.sites(width)
     if abs(height - template.HEIGHT) > template.DBU / 2:

@@ -63,6 +63,7 @@ class Subcircuit:
     ports: list
     devices: list = field(default_factory=list)
     path: str = ""
+    line: int = 0
 
     def device(self, name: str) -> Device:
         for device in self.devices:
@@ -103,7 +104,9 @@ def parse(text: str, path: str = "<schematic>") -> dict:
                 raise SchematicError(f"{where}: .subckt inside {current.name}")
             if len(words) < 2:
                 raise SchematicError(f"{where}: .subckt without a name")
-            current = Subcircuit(words[1], words[2:], path=path)
+            if words[1] in circuits:
+                raise SchematicError(f"{where}: {words[1]} is defined twice")
+            current = Subcircuit(words[1], words[2:], path=path, line=line_number)
         elif keyword == ".ends":
             if current is None:
                 raise SchematicError(f"{where}: .ends without .subckt")
@@ -116,7 +119,7 @@ def parse(text: str, path: str = "<schematic>") -> dict:
         else:
             raise SchematicError(f"{where}: cannot read '{line}'")
     if current is not None:
-        raise SchematicError(f"{path}: {current.name} has no .ends")
+        raise SchematicError(f"{path}:{current.line}: {current.name} has no .ends")
     return circuits
 
 
@@ -138,6 +141,9 @@ def device_line(words: list, line_number: int, where: str) -> Device:
     for key in ("w", "l"):
         if key not in params:
             raise SchematicError(f"{where}: {words[0]} has no {key}")
+    fingers = params.get("ng", 1)
+    if fingers != int(fingers) or fingers < 1:
+        raise SchematicError(f"{where}: {words[0]} has ng={fingers:g}, which is no whole number of fingers")
     if params.get("m", 1) != 1:
         raise SchematicError(f"{where}: {words[0]} uses m; draw fingers with ng instead")
     return Device(words[0], *nodes[:4], model, params, line_number)

@@ -1,0 +1,4 @@
+* XN has no body node
+.subckt BAD A Y VDD VSS
+XN Y A VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends BAD

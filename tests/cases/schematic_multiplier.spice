@@ -1,0 +1,4 @@
+* XN asks for two devices with m
+.subckt BAD A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=2
+.ends BAD

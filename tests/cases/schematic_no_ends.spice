@@ -1,0 +1,3 @@
+* BAD is never closed
+.subckt BAD A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u

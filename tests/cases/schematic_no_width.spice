@@ -1,0 +1,4 @@
+* XN has no w
+.subckt BAD A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos l=0.13u
+.ends BAD

@@ -1,0 +1,4 @@
+* the second .ends closes nothing
+.subckt BAD A Y VDD VSS
+.ends BAD
+.ends BAD
