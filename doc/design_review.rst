@@ -157,3 +157,76 @@ simulated when they were raised.
        the largest number of shifters per BIASDIV, and the stress bench runs
        with that number.
      - Not built yet (BIASDIV and LSCAS_FLT).
+
+Review of the changes
+---------------------
+
+The changes above were reviewed once more, by working concrete cases through
+them with schematic-level ngspice runs on the kit's models and stand-in
+circuits for the cells not drawn yet. The runs were not kept in the
+repository, so each figure below is the review's and not one of ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The largest latch kick comes with VDD at 1.32 V and VDDH at 3.3 V, and
+       at some sizings it is worst at the slow or skewed models, which the
+       fast corner does not cover (0.590 V at ss against 0.556 V at ff for an
+       early LSUP_X1 sizing).
+     - medium
+     - LSUP_X1's overstress rows also run at every corner with VDD 1.32 V and
+       VDDH 3.3 V, and the schematic study includes that pairing.
+     - The spec rows ``lsup_x1_*overstress_high_supplies``, which wait for
+       the bench and the stress monitor.
+   * - R2
+     - An OUTP-like node of the floating shifter creeps towards its bias for
+       microseconds, so a settled reference run for toggle_mhz measures the
+       length of that run rather than the cell.
+     - medium
+     - The settled reference run serves only full-swing outputs. Partial-swing
+       outputs use the fixed window of D1 to D4, which the bench states.
+     - Not built yet (the toggle bench).
+   * - R3
+     - The process specification gives no operating limit for drain-to-source
+       or drain-to-body voltage, only breakdown figures, and a correct
+       LSCAS_FLT fails or passes depending on which figure is taken.
+     - medium
+     - The stress monitor names its drain limits and their source plainly, as
+       breakdown figures rather than reliability ratings, and a test shows
+       that the kit's model-card limits are not the ones used.
+     - Not built yet (stress monitor).
+   * - R4
+     - The up shifters are up to 11% slower at VDDH 3.3 V than at 3.0 V with
+       the slow models, so a slow Liberty at 3.0 V is optimistic for them.
+       The kit has no ss, -40 C view of its own cells.
+     - medium
+     - The slow Liberty files of the LSUP cells take the slower of the arcs
+       at VDDH 3.0 and 3.3 V and say so, and the datasheet notes that a setup
+       check at ss and -40 C mixes our view with the kit's 125 C views.
+     - Not built yet (characteriser).
+   * - R5
+     - Decoupling that grows with the number of shifters makes the biases lag
+       VDDF at power-up (up to 2.15 V across a cascode's gate with four
+       shifters and a 1 us ramp), and thin-oxide capacitors leak enough at
+       125 C to pull V23 off by 10% of VDDF.
+     - high
+     - Each bias's decoupling is split between VDDF and VSS in the ratio of
+       its fraction, the capacitors have no gate tunnelling or their leakage
+       is counted in the BIASDIV row, and a VDDF power-up bench carries the
+       overstress rows. The datasheet states the largest number of shifters
+       and the least VDDF ramp time.
+     - Not built yet (BIASDIV and LSCAS_FLT).
+   * - R6
+     - Fill, the kit's full DRC and LVS of the filled die have no CI step or
+       time-out of their own.
+     - low
+     - They are timed once on two cores and get a step with a time-out, or
+       run only at a release and are listed as pending until then.
+     - Not built yet (release 2).
