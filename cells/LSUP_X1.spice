@@ -1,6 +1,6 @@
 * LSUP_X1: 1.2 V to 3.3 V cross-coupled level shifter, X = A
-* XKEEP and XKEEP_N hold the released latch node at VSS while the pull-down's
-* channel charge leaves it, which bounds the undershoot under the 0.3 V budget.
+* XKEEP and XKEEP_N hold the released latch node at VSS while it would otherwise
+* float, which bounds its undershoot below VSS under the 0.3 V budget.
 
 .subckt LSUP_X1 A X VDD VDDH VSS
 XINV_N A_N A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

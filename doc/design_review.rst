@@ -34,9 +34,12 @@ First review
        0.6 V, which puts 3.7 to 4.2 V across the opposite PMOS gate.
      - high
      - The kick must stay under 0.3 V, which the schematic study checks before
-       layout, trading it against D1 and D2.
-     - The LSUP_X1 schematic study (``doc/lsup_x1_study.rst``). The
-       overstress rows on the extracted cell wait for the stress monitor.
+       layout. Sizing alone left LSUP_X1 at 0.35 to 0.42 V, so two
+       thick-oxide keepers now hold the released latch node at VSS, which
+       brings the worst kick to 0.24 V at a cost of 0.13 ns in D1.
+     - The LSUP_X1 schematic study (``doc/lsup_x1_study.rst``), with no miss
+       at its 21 points. The overstress rows on the extracted cell wait for
+       the stress monitor.
    * - DR3
      - At VDDF = 2.4 V the cascodes of the floating shifter see more than
        1.65 V once kick, bias error and bias dip are added.

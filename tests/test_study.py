@@ -1,0 +1,97 @@
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("lsup_study", ROOT / "study" / "lsup_x1" / "run.py")
+study = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(study)
+
+EDGE = 10e-9
+HALF = 10e-9
+
+
+def ramp(time, start, stop, low, high):
+    return np.interp(time, [start, stop], [low, high])
+
+
+def test_delay_follows_reduced_swing():
+    time = np.linspace(0, 2 * EDGE, 20001)
+    source = ramp(time, EDGE, EDGE + 0.1e-9, 0.0, 1.2)
+    target = ramp(time, EDGE + 1e-9, EDGE + 2e-9, 1.1, 3.3)
+
+    delay = study.edge_delay(time, source, target, EDGE, HALF)
+
+    # 90% of the 1.1 V to 3.3 V swing is 3.08 V, reached 1.9 ns after the edge
+    assert delay == pytest.approx(1.85e-9, abs=2e-12)
+
+
+def test_delay_of_falling_target():
+    time = np.linspace(0, 2 * EDGE, 20001)
+    source = ramp(time, EDGE, EDGE + 0.1e-9, 1.2, 0.0)
+    target = ramp(time, EDGE + 0.5e-9, EDGE + 1.5e-9, 3.3, 1.1)
+
+    assert study.edge_delay(time, source, target, EDGE, HALF) == pytest.approx(1.35e-9, abs=2e-12)
+
+
+def test_missing_crossing_raises():
+    time = np.linspace(0, 2 * EDGE, 2001)
+    wave = np.full_like(time, 0.4)
+    with pytest.raises(study.MeasurementError):
+        study.crossing(time, wave, 0.6, EDGE, rising=True)
+
+
+def test_pin_without_swing_raises():
+    time = np.linspace(0, 2 * EDGE, 2001)
+    source = ramp(time, EDGE, EDGE + 0.1e-9, 0.0, 1.2)
+    target = np.full_like(time, 3.3)
+    with pytest.raises(study.MeasurementError):
+        study.edge_delay(time, source, target, EDGE, HALF)
+
+
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    """A small ngspice raw file, simulated here so that no waveform is committed."""
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(CASES / "study_rc.cir", folder / "rc.cir")
+    subprocess.run(["ngspice", "-b", "rc.cir"], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder / "rc.raw"
+
+
+def test_raw_file_reads(rc_raw):
+    waves = study.read_raw(rc_raw, ["time", "v(out)"])
+    assert len(waves["time"]) == len(waves["v(out)"]) > 10
+    assert waves["v(out)"].max() == pytest.approx(0.95, abs=0.05)
+
+
+def test_missing_raw_file_raises(tmp_path):
+    with pytest.raises(study.MeasurementError):
+        study.read_raw(tmp_path / "none.raw", ["time"])
+
+
+def test_truncated_raw_file_raises(tmp_path, rc_raw):
+    whole = rc_raw.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(whole[: len(whole) - 100])
+    with pytest.raises(study.MeasurementError):
+        study.read_raw(cut, ["time", "v(out)"])
+
+
+def test_missing_trace_raises(rc_raw):
+    with pytest.raises(study.MeasurementError):
+        study.read_raw(rc_raw, ["time", "v(latch)"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_excursion_picks_worst_node(order):
+    deep = np.array([0.0, -0.42, 3.3, 3.35])
+    shallow = np.array([0.0, -0.10, 3.3, 3.52])
+    under, over = study.excursion([deep, shallow][::order], 0.0, 3.3)
+    assert under == pytest.approx(0.42)
+    assert over == pytest.approx(0.22)
