@@ -233,3 +233,34 @@ repository, so each figure below is the review's and not one of ours.
      - They are timed once on two cores and get a step with a time-out, or
        run only at a release and are listed as pending until then.
      - Not built yet (release 2).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The plan's list of sizes that the PCells draw broken names an even
+       ``ng`` with ``ps`` of 0.4 um or more. The MOSFET PCells have no ``ps``.
+       The trap belongs to the bent resistors, whose ``b`` and ``ps`` are
+       meant, so a guard on ``ng`` would refuse good transistors.
+     - low
+     - The MOSFET guard refuses only a finger under 0.3 um that is no
+       multiple of 10 nm, sizes under the PCell's minimum and sizes off the
+       5 nm grid. The resistor rule comes with the first cell that places a
+       resistor.
+     - ``tests/test_devices.py``.
+   * - B2
+     - Sizing alone could not bring LSUP_X1's latch kick under 0.3 V, since
+       the pull-downs must be wide to win at ss and -40 C, and the released
+       node floats while the opposite node falls.
+     - high
+     - Keepers on both latch nodes (see DR2).
+     - The LSUP_X1 schematic study.

@@ -2,7 +2,7 @@
 
 import pytest
 
-from polsh.devices import SizeError, check_resistor_size, check_size
+from polsh.devices import SizeError, check_size
 
 # Least width per finger and least length, in um
 MINIMUM = {
@@ -86,18 +86,3 @@ def test_unknown_model_is_refused():
 
 def test_zero_fingers_are_refused():
     assert "ng" in refused("XNONE", "sg13_lv_nmos", 1.0, 0.13, fingers=0)
-
-
-# Resistors
-
-def test_even_bends_with_wide_space_are_refused():
-    with pytest.raises(SizeError, match="RBIAS"):
-        check_resistor_size("RBIAS", 2, 0.4)
-
-
-def test_even_bends_with_narrow_space_are_accepted():
-    check_resistor_size("RBIAS", 2, 0.39)
-
-
-def test_odd_bends_with_wide_space_are_accepted():
-    check_resistor_size("RBIAS", 3, 0.4)

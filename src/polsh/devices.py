@@ -68,13 +68,6 @@ def check_size(name: str, model: str, width: float, length: float, fingers: int 
         raise SizeError(f"{name}: w/ng {finger:.4f} um or l {length:.4f} um is off the 5 nm grid")
 
 
-def check_resistor_size(name: str, bends: int, segment_space: float) -> None:
-    """Refuses a resistor that the kit's PCell would draw broken."""
-    if bends > 0 and bends % 2 == 0 and segment_space >= 0.4 - 1e-9:
-        raise SizeError(
-            f"{name}: an even b ({bends}) with ps of {segment_space} um is drawn broken by the PCell")
-
-
 @lru_cache(maxsize=None)
 def layer_map() -> dict:
     """Layer name to (layer, datatype), from ihp-gdsfactory's map and our own."""
@@ -124,10 +117,6 @@ class Placed:
     @property
     def left(self) -> float:
         return self.activ.left
-
-    @property
-    def right(self) -> float:
-        return self.activ.right
 
 
 def variant(layout: db.Layout, device: Device) -> db.Cell:

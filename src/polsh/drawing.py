@@ -101,16 +101,6 @@ class Drawing:
         half = CONT / 2
         self.box("Contdrawing", x - half, y - half, x + half, y + half)
 
-    def gate_contact(self, gate: db.DBox, y: float, left: float = None, right: float = None) -> db.DBox:
-        """A poly landing pad with one contact at height y on a gate, joined to it."""
-        pad = CONT + 2 * TIE_ENCLOSURE
-        centre = (gate.left + gate.right) / 2 if left is None else (left + right) / 2
-        half = pad / 2
-        self.box("GatPolydrawing", centre - half, y - half, centre + half, y + half)
-        self.box("GatPolydrawing", gate.left, min(y - half, gate.bottom), gate.right, max(y + half, gate.top))
-        self.contact(centre, y)
-        return self.metal(1, centre - 0.09, y - 0.13, centre + 0.09, y + 0.13)
-
     def well_tie(self, left: float, bottom: float, right: float, top: float) -> db.DBox:
         """An NWell tie as the kit's standard cells draw it: Activ, Cont and Metal1 only."""
         self.box("Activdrawing", left, bottom, right, top)
