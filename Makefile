@@ -6,7 +6,6 @@ IHP_GDSFACTORY_VERSION = 2.0.1
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 UV = build/uv/bin/uv
-CELLS = TAP LSUP_X1
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
@@ -35,7 +34,7 @@ $(VENV)/.done: requirements.lock pyproject.toml $(UV)
 	touch $@
 
 cells: setup
-	$(PYTHON) -m polsh build $(CELLS)
+	$(PYTHON) -m polsh build
 
 signoff: cells
 	signoff run signoff/polsh.toml

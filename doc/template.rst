@@ -108,7 +108,9 @@ Every NWell island of a cell lies at least 0.90 um inside each edge, so two
 cells that meet in any abutment or flip leave the 1.80 um of PWell that NW.b1
 asks between wells of different nets. Each island carries its own tie inside
 the cell, drawn as the kit's standard cells draw theirs, with Activ, Cont and
-Metal1 only and no nBuLay. We do not use the ntap1 PCell, because it draws
+Metal1 only and no nBuLay. A tie's Activ is at least 0.30 um wide and lies at
+least 0.24 um inside its well (NW.e), or 0.62 um where the tie is under
+ThickGateOx (NW.e1). We do not use the ntap1 PCell, because it draws
 nBuLay 0.24 um past its Activ, which broke NBL.c and NBL.d between two
 other-net wells in the design review.
 

@@ -3,7 +3,7 @@
 import shutil
 from pathlib import Path
 
-from . import lef, schematic
+from . import lef, schematic, template
 from .layouts import lsup, tap
 
 FAMILIES = {
@@ -43,7 +43,7 @@ def build(cell: str, root: Path = Path(".")) -> Path:
 def build_all(cells, root: Path = Path(".")) -> None:
     for cell in cells:
         print(f"{cell}: {build(cell, root)}")
-    lef.write(root / "build" / "lef" / f"{lef.template.SITE_NAME}.lef", lef.site_abstract())
+    lef.write(root / "build" / "lef" / f"{template.SITE_NAME}.lef", lef.site_abstract())
 
 
 def commit_views(root: Path = Path(".")) -> None:

@@ -31,6 +31,11 @@ ACTIV_INSET = 0.12
 GATPOLY_INSET = 0.09
 METAL1_INSET = 0.11
 
+# NWell ties: Activ, Cont and Metal1, inside the well by NW.e, or NW.e1 under ThickGateOx
+TIE_WIDTH = 0.30
+TIE_WELL_ENCLOSURE = 0.24
+THICK_TIE_WELL_ENCLOSURE = 0.62
+
 # Substrate ties live only in TAP cells
 TAP_PITCH = 28.0
 LATCHUP_DISTANCE = 20.0

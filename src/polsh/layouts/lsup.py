@@ -11,12 +11,12 @@ The gate pads and the few horizontal wires run in the gap between the rows.
 import klayout.db as db
 
 from ..drawing import Drawing
-from ..template import Frame, NWELL_INSET, SITE_WIDTH, THICK_OXIDE_INSET, strip_y
+from ..template import (Frame, NWELL_INSET, SITE_WIDTH, THICK_OXIDE_INSET, THICK_TIE_WELL_ENCLOSURE,
+                        TIE_WELL_ENCLOSURE, TIE_WIDTH, strip_y)
 
 # Rules of the kit's deck that set the floorplan (um)
 THIN_WELL_ENCLOSURE = 0.31      # NW.c, NW.d
-THICK_WELL_ENCLOSURE = 0.62     # NW.c1, NW.d1, NW.e1
-TIE_WELL_ENCLOSURE = 0.24       # NW.e
+THICK_WELL_ENCLOSURE = 0.62     # NW.c1, NW.d1
 WELL_SPACE = 1.80               # NW.b1
 PSD_TO_TIE = 0.21               # PCell pSD 0.18 past Activ, then pSD.d1
 OXIDE_TO_THIN_ACTIV = 0.27      # TGO.b
@@ -25,7 +25,6 @@ OXIDE_BELOW_ACTIV = 0.52        # nmosHV PCell: 0.18 poly endcap and TGO.c
 
 # Our own floorplan
 THIN_NMOS_BOTTOM = 0.40
-TIE_WIDTH = 0.30
 DEVICE_GAP = 0.50
 PAD_CLEARANCE = 0.35
 PMOS_TOP = 5.20
@@ -52,13 +51,14 @@ def draw(schematic) -> Drawing:
     lefts = {}
     for nmos in nmos_row:
         lefts[nmos.name] = x
-        x += max(width_of[nmos.name], width_of.get(pmos_over.get(nmos.name, nmos).name, 0)) + DEVICE_GAP
+        pmos = pmos_over.get(nmos.name)
+        x += max(width_of[nmos.name], width_of[pmos.name] if pmos else 0) + DEVICE_GAP
     least_pmos_left = thin_well_right + WELL_SPACE + THICK_WELL_ENCLOSURE
     shift = max(0.0, least_pmos_left - lefts["XKEEP"])
     lefts = {name: left + shift for name, left in lefts.items()}
     pmos_right = lefts["XOUT_N"] + width_of["XOUT_P"]
     tie_left = pmos_right + PSD_TO_TIE
-    thick_well_right = tie_left + TIE_WIDTH + THICK_WELL_ENCLOSURE
+    thick_well_right = tie_left + TIE_WIDTH + THICK_TIE_WELL_ENCLOSURE
     sites = int((thick_well_right + NWELL_INSET) / SITE_WIDTH - 1e-9) + 1
 
     drawing = Drawing(Frame.of_sites("LSUP_X1", sites))
