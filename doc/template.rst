@@ -20,9 +20,10 @@ A cell that does not use VDD still carries its rail, and the rail is a port of
 the schematic with nothing attached.
 
 TAP and LSUP_X1 both fit the 16-track height, so the height was not grown.
-LSUP_X1 fits with little to spare. Its thick-oxide PMOS and NMOS of one column
-can have at most about 3.0 um of width between them, because the NWell rules
-NW.c1 and NW.d1 each take 0.62 um between the rows.
+LSUP_X1 fits with little to spare. Its widest thick-oxide NMOS finger and its
+widest thick-oxide PMOS finger can add up to about 3.0 um, because the NWell
+rules NW.c1 and NW.d1 each take 0.62 um between the rows. Its fingers of
+1.7 um and 0.7 um leave room for the gate pads between the rows.
 
 Reserved Metal3 tracks
 ----------------------
