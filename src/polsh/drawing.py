@@ -89,7 +89,7 @@ class Drawing:
                 self.metal(level, x - short, y - long, x + short, y + long)
 
     def contacts(self, left: float, bottom: float, right: float, top: float) -> list:
-        """Centres of the contacts that fit a box, in one row or column of each."""
+        """Centres of the grid of contacts that fits inside a box."""
         pitch = CONT + 0.18
         columns = max(1, int((right - left - CONT) / pitch + 1e-9) + 1)
         rows = max(1, int((top - bottom - CONT) / pitch + 1e-9) + 1)
