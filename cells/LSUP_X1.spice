@@ -1,11 +1,15 @@
 * LSUP_X1: 1.2 V to 3.3 V cross-coupled level shifter, X = A
-* XKEEP and XKEEP_N hold the released latch node at VSS while it would otherwise
-* float, which bounds its undershoot below VSS under the 0.3 V budget.
+* Both pull-downs are driven from inside the cell by inverters with weak NMOS,
+* so each turns off slowly whatever drives A. XKEEP and XKEEP_N hold the
+* released latch node at VSS meanwhile. Together they bound the undershoot
+* below VSS under the 0.3 V budget.
 
 .subckt LSUP_X1 A X VDD VDDH VSS
 XINV_N A_N A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XINV_P A_N A VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XPULL_N LATCH_N A VSS VSS sg13_hv_nmos w=5.1u l=0.6u ng=3 m=1
+XBUF_N A_BUF A_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XBUF_P A_BUF A_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XPULL_N LATCH_N A_BUF VSS VSS sg13_hv_nmos w=5.1u l=0.6u ng=3 m=1
 XPULL LATCH A_N VSS VSS sg13_hv_nmos w=5.1u l=0.6u ng=3 m=1
 XLOAD_N LATCH_N LATCH VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1
 XLOAD LATCH LATCH_N VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1

@@ -264,3 +264,61 @@ Found while building
      - high
      - Keepers on both latch nodes (see DR2).
      - The LSUP_X1 schematic study.
+
+Review of LSUP_X1
+-----------------
+
+LSUP_X1 with keepers was reviewed again by trying to break it where the
+study's points did not look, with schematic-level ngspice runs on the kit's
+models and on the extracted layout. The runs were not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - XPULL_N had A itself on its gate, so a strong driver set the kick on
+       LATCH_N. Driven by sg13g2_inv_8 the kick was 0.30 to 0.32 V at four
+       points with VDD 1.32 V, and 0.47 V with a 10 ps ramp.
+     - high
+     - A second thin-oxide inverter with a weak NMOS drives XPULL_N from A_N,
+       so that both pull-downs turn off slowly whatever drives A.
+     - The LSUP_X1 schematic study, which drives A with inv_1 and inv_8.
+   * - L2
+     - With A on a thick-oxide gate the latch flipped only near A = 1.0 V at
+       ss, and A held just below that drew up to 171 uA from VDDH.
+     - medium
+     - The fix of L1. A now sees only a thin-oxide inverter, which switches
+       near half of VDD.
+     - The LSUP_X1 schematic study. A bench with A held at mid-level waits
+       for the benches.
+   * - L3
+     - An input ramp of 2 ns from 20 to 80% pushes D1 over 2.0 ns at the
+       slow points, and the Liberty's slew index reaches that far.
+     - low
+     - The datasheet and Liberty give a largest input slew of about 1.2 ns.
+     - Not built yet (characteriser and datasheet).
+   * - L4
+     - At 100 fF the X1 output misses 2.0 ns at ss and 125 C.
+     - low
+     - The datasheet and Liberty give a largest load, from the
+       characterisation.
+     - Not built yet (characteriser and datasheet).
+   * - L5
+     - A loaded its driver with about 16 fF, six times an inv_1 input.
+     - low
+     - The fix of L1 brings it to about 2.6 fF.
+     - The Liberty pin capacitance, when characterised.
+   * - L6
+     - With VDDH up first and VDD ramping, each cell drew 140 to 260 uA while
+       VDD passed 0.7 to 1.0 V, and XLOAD's gate reached up to 3.61 V at the
+       flip. These peaks came from a coarse time step and were not confirmed.
+     - low
+     - The fix of L1 should move the flip to a VDD of about 0.6 V. A power-up
+       bench with the stress monitor must confirm it.
+     - Not built yet (power-up bench).

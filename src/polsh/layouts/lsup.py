@@ -1,6 +1,6 @@
 """LSUP_X1, the cross-coupled 1.2 V to 3.3 V level shifter.
 
-The thin-oxide input inverter sits at the left in its own VDD well. The
+The two thin-oxide inverters sit at the left in their own VDD well. The
 thick-oxide NMOS stand in one row at the bottom and the thick-oxide PMOS in
 one row under the VDDH bus, and each latch node rises as one Metal1 riser
 from a keeper's drain to the drain of the load above it, since keeper and load
@@ -25,6 +25,8 @@ OXIDE_BELOW_ACTIV = 0.52        # nmosHV PCell: 0.18 poly endcap and TGO.c
 
 # Our own floorplan
 THIN_NMOS_BOTTOM = 0.40
+THIN_GAP = 0.30                 # the PMOS' pSD then merge
+POLY_HOP = 0.45                 # from a riser to the poly pad beyond it
 DEVICE_GAP = 0.50
 PAD_CLEARANCE = 0.35
 PMOS_TOP = 5.20
@@ -35,18 +37,19 @@ WIRE = 0.20
 
 def draw(schematic) -> Drawing:
     device = schematic.device
-    inverter_n, inverter_p = device("XINV_N"), device("XINV_P")
+    thin = [(device("XINV_N"), device("XINV_P")), (device("XBUF_N"), device("XBUF_P"))]
     nmos_row = [device(name) for name in ("XPULL", "XKEEP", "XPULL_N", "XKEEP_N", "XOUT_N")]
     pmos_over = {"XKEEP": device("XLOAD"), "XKEEP_N": device("XLOAD_N"), "XOUT_N": device("XOUT_P")}
 
     # Horizontal floorplan, from the Activ widths that the PCells draw
     probe = Drawing(Frame.of_sites("LSUP_X1", 1))
     width_of = {d.name: probe.place(d, 0, 0).activ.width()
-                for d in [inverter_n, inverter_p] + nmos_row + list(pmos_over.values())}
+                for d in [d for pair in thin for d in pair] + nmos_row + list(pmos_over.values())}
     thin_tie_left = NWELL_INSET + TIE_WELL_ENCLOSURE
-    thin_left = thin_tie_left + TIE_WIDTH + PSD_TO_TIE
-    thin_right = thin_left + max(width_of["XINV_N"], width_of["XINV_P"])
-    thin_well_right = thin_left + width_of["XINV_P"] + THIN_WELL_ENCLOSURE
+    thin_lefts = [thin_tie_left + TIE_WIDTH + PSD_TO_TIE]
+    thin_lefts.append(thin_lefts[0] + max(width_of[d.name] for d in thin[0]) + THIN_GAP)
+    thin_right = thin_lefts[1] + max(width_of[d.name] for d in thin[1])
+    thin_well_right = thin_lefts[1] + width_of["XBUF_P"] + THIN_WELL_ENCLOSURE
     x = thin_right + OXIDE_TO_THIN_ACTIV + OXIDE_PAST_ACTIV
     lefts = {}
     for nmos in nmos_row:
@@ -68,22 +71,24 @@ def draw(schematic) -> Drawing:
 
     # Devices
     thick_bottom = THICK_OXIDE_INSET + OXIDE_BELOW_ACTIV
-    inv_n = drawing.place(inverter_n, thin_left, THIN_NMOS_BOTTOM)
-    inv_p = drawing.place(inverter_p, thin_left, PMOS_TOP - finger_width(inverter_p))
+    (inv_n, inv_p), (buf_n, buf_p) = [
+        (drawing.place(n, left, THIN_NMOS_BOTTOM), drawing.place(p, left, PMOS_TOP - finger_width(p)))
+        for left, (n, p) in zip(thin_lefts, thin)]
     lower = {d.name: drawing.place(d, lefts[d.name], thick_bottom) for d in nmos_row}
     upper = {under: drawing.place(p, lefts[under], PMOS_TOP - finger_width(p)) for under, p in pmos_over.items()}
     thick_pmos = list(upper.values())
 
-    nmos_top = max([inv_n.activ.top] + [n.activ.top for n in lower.values()])
-    pmos_bottom = min([inv_p.activ.bottom] + [p.activ.bottom for p in thick_pmos])
+    nmos_top = max([inv_n.activ.top, buf_n.activ.top] + [n.activ.top for n in lower.values()])
+    pmos_bottom = min([inv_p.activ.bottom, buf_p.activ.bottom] + [p.activ.bottom for p in thick_pmos])
     lower_pads = nmos_top + PAD_CLEARANCE
     upper_pads = pmos_bottom - PAD_CLEARANCE
     if upper_pads - lower_pads < PAD + 0.18:
         raise ValueError(f"LSUP_X1: {pmos_bottom - nmos_top:.3f} um between the rows leaves no room for gate pads")
 
     # Wells, implant and thick oxide
-    drawing.box("NWelldrawing", NWELL_INSET, inv_p.activ.bottom - THIN_WELL_ENCLOSURE,
-                thin_well_right, inv_p.activ.top + THIN_WELL_ENCLOSURE)
+    thin_pmos_bottom = min(inv_p.activ.bottom, buf_p.activ.bottom)
+    drawing.box("NWelldrawing", NWELL_INSET, thin_pmos_bottom - THIN_WELL_ENCLOSURE,
+                thin_well_right, PMOS_TOP + THIN_WELL_ENCLOSURE)
     thick_pmos_bottom = min(p.activ.bottom for p in thick_pmos)
     well_bottom = thick_pmos_bottom - THICK_WELL_ENCLOSURE
     if well_bottom < max(n.activ.top for n in lower.values()) + THICK_WELL_ENCLOSURE - 1e-6:
@@ -101,10 +106,10 @@ def draw(schematic) -> Drawing:
     thick_tie = drawing.well_tie(tie_left, thick_pmos_bottom, tie_left + TIE_WIDTH, PMOS_TOP)
 
     # Sources to the rails, thick PMOS sources to the VDDH bus and its strip
-    for nmos in [inv_n] + list(lower.values()):
+    for nmos in [inv_n, buf_n] + list(lower.values()):
         for strip in nmos.contacts[0::2]:
             drawing.metal(1, strip.left, 0, strip.right, strip.top)
-    for strip in inv_p.contacts[0::2]:
+    for strip in inv_p.contacts[0::2] + buf_p.contacts[0::2]:
         drawing.metal(1, strip.left, strip.bottom, strip.right, height)
     bus = drawing.metal(1, min(p.left for p in thick_pmos), VDDH_BUS[0], thick_tie.right, VDDH_BUS[1])
     for pmos in thick_pmos:
@@ -123,8 +128,9 @@ def draw(schematic) -> Drawing:
     for under, pmos in upper.items():
         low, high = lower[under].contacts[1], pmos.contacts[1]
         risers[under] = drawing.metal(1, low.left, low.bottom, low.right, high.top)
-    inverter_riser = drawing.metal(1, inv_n.contacts[1].left, inv_n.contacts[1].bottom,
-                                   inv_n.contacts[1].right, inv_p.contacts[1].top)
+    inverter_riser, buffer_riser = [
+        drawing.metal(1, n.contacts[1].left, n.contacts[1].bottom, n.contacts[1].right, p.contacts[1].top)
+        for n, p in ((inv_n, inv_p), (buf_n, buf_p))]
     latch, latch_n, x_out = risers["XKEEP"], risers["XKEEP_N"], risers["XOUT_N"]
 
     # Drains of many fingers, and the pull-downs' drains, joined over Metal2 at mid-height
@@ -134,20 +140,27 @@ def draw(schematic) -> Drawing:
 
     # Gate pads
     input_pad = gate_pad(drawing, inv_n.gates + inv_p.gates, lower_pads, inv_n.contacts[0])
+    buffer_pad = gate_pad(drawing, buf_n.gates + buf_p.gates, lower_pads, buf_n.contacts[0])
+    hop_x = (buffer_riser.left + buffer_riser.right) / 2 + POLY_HOP
+    hop_pad = poly_pad(drawing, hop_x, lower_pads, buffer_pad)
     pull_latch = gate_pad(drawing, lower["XPULL"].gates, lower_pads)
     pull_latch_n = gate_pad(drawing, lower["XPULL_N"].gates, lower_pads)
     load_latch = gate_pad(drawing, lower["XKEEP"].gates + upper["XKEEP"].gates, upper_pads)
     load_latch_n = gate_pad(drawing, lower["XKEEP_N"].gates + upper["XKEEP_N"].gates, upper_pads)
     output = gate_pad(drawing, lower["XOUT_N"].gates + upper["XOUT_N"].gates, upper_pads)
 
-    # A: input inverter to the LATCH_N pull-down, over Metal2
-    drawing.via1(pad_x(input_pad), lower_pads)
-    drawing.via1(pad_x(pull_latch_n), lower_pads)
-    input_wire = drawing.metal(2, pad_x(input_pad) - 0.145, lower_pads - 0.105,
-                               pad_x(pull_latch_n) + 0.145, lower_pads + 0.105)
+    # A: a pin bar out to the left of the input gate
+    input_pin = drawing.metal(1, NWELL_INSET, input_pad.bottom, input_pad.right, input_pad.top)
 
-    # A_N: inverter drain to the LATCH pull-down
-    drawing.metal(1, inverter_riser.left, lower_pads - WIRE / 2, pad_x(pull_latch) + 0.1, lower_pads + WIRE / 2)
+    # A_N: inverter drain to the buffer's gate, under the buffer's drain in poly, on to the LATCH pull-down
+    drawing.metal(1, inverter_riser.left, lower_pads - WIRE / 2, buffer_pad.right, lower_pads + WIRE / 2)
+    drawing.metal(1, hop_pad.left, lower_pads - WIRE / 2, pad_x(pull_latch) + 0.1, lower_pads + WIRE / 2)
+
+    # A_BUF: buffer drain to the LATCH_N pull-down, over Metal2
+    buffer_x = (buffer_riser.left + buffer_riser.right) / 2
+    drawing.via1(buffer_x, lower_pads, horizontal=False)
+    drawing.via1(pad_x(pull_latch_n), lower_pads)
+    drawing.metal(2, buffer_x - 0.105, lower_pads - 0.105, pad_x(pull_latch_n) + 0.145, lower_pads + 0.105)
 
     # LATCH: its riser to the gate of XLOAD_N and XKEEP_N
     drawing.metal(1, latch.left, upper_pads - WIRE / 2, pad_x(load_latch_n) + 0.1, upper_pads + WIRE / 2)
@@ -160,8 +173,7 @@ def draw(schematic) -> Drawing:
     drawing.metal(2, pad_x(load_latch) - 0.145, upper_pads - 0.105, jumper_x + 0.145, upper_pads + 0.105)
 
     # Ports
-    drawing.port("A", 1, input_pad)
-    drawing.port("A", 2, input_wire)
+    drawing.port("A", 1, input_pin)
     drawing.port("X", 1, x_out)
     return drawing
 
@@ -186,6 +198,14 @@ def join_drains(drawing: Drawing, placed: list, riser: db.DBox) -> None:
     for x in points:
         drawing.via1(x, y, horizontal=False)
     drawing.metal(2, min(points) - 0.105, y - 0.105, max(points) + 0.105, y + 0.105)
+
+
+def poly_pad(drawing: Drawing, x: float, y: float, start: db.DBox) -> db.DBox:
+    """A contacted poly pad at (x, y), joined in poly from a gate pad at the same height."""
+    half = 0.15
+    drawing.box("GatPolydrawing", pad_x(start), y - half, x + half, y + half)
+    drawing.contact(x, y)
+    return drawing.metal(1, x - 0.15, y - PAD / 2, x + 0.15, y + PAD / 2)
 
 
 def gate_pad(drawing: Drawing, gates: list, y: float, over=None) -> db.DBox:
