@@ -133,7 +133,7 @@ def draw(schematic) -> Drawing:
         for n, p in ((inv_n, inv_p), (buf_n, buf_p))]
     latch, latch_n, x_out = risers["XKEEP"], risers["XKEEP_N"], risers["XOUT_N"]
 
-    # Drains of many fingers, and the pull-downs' drains, joined over Metal2 at mid-height
+    # Drains away from the risers, joined to them over Metal2 at mid-height
     join_drains(drawing, [lower["XPULL"]], latch)
     join_drains(drawing, [lower["XPULL_N"]], latch_n)
     join_drains(drawing, [upper["XOUT_N"]], x_out)
