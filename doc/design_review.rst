@@ -34,9 +34,10 @@ First review
        0.6 V, which puts 3.7 to 4.2 V across the opposite PMOS gate.
      - high
      - The kick must stay under 0.3 V, which the schematic study checks before
-       layout. Sizing alone left LSUP_X1 at 0.35 to 0.42 V, so two
-       thick-oxide keepers now hold the released latch node at VSS, which
-       brings the worst kick to 0.24 V at a cost of 0.13 ns in D1.
+       layout. Sizing alone left LSUP_X1 at 0.35 to 0.42 V. Two
+       thick-oxide keepers now hold the released latch node at VSS, and both
+       pull-downs are driven by the cell's own inverters (L1), which brings
+       the worst kick to 0.135 V and the worst D1 to 1.46 ns.
      - The LSUP_X1 schematic study (``doc/lsup_x1_study.rst``), with no miss
        at its 21 points. The overstress rows on the extracted cell wait for
        the stress monitor.

@@ -2,19 +2,23 @@ LSUP_X1 schematic study
 =======================
 
 LSUP_X1 shifts a 1.2 V signal A on VDD to a 3.3 V signal X on VDDH, with X = A.
-This page gives the schematic in cells/LSUP_X1.spice, the reasons for its sizes, and its simulated figures at the 21 study points.
+This page gives the schematic in cells/LSUP_X1.spice, the reasons for its sizes, and its simulated figures at the 21 study points with two drivers on A.
 The layout is drawn from these sizes, so every size keeps to the finger and length limits of the template.
 
 Design
 ------
 
-A thin-oxide inverter on VDD makes A_N from A.
+A thin-oxide inverter on VDD, XINV_N and XINV_P, makes A_N from A.
+A second thin-oxide inverter on VDD, XBUF_N and XBUF_P, makes A_BUF from A_N.
 Two thick-oxide NMOS pull-downs fight a cross-coupled pair of thick-oxide PMOS loads on VDDH.
-XPULL_N, with its gate on A, pulls LATCH_N low while A is high, and XPULL, with its gate on A_N, pulls LATCH low while A is low.
+XPULL_N, with its gate on A_BUF, pulls LATCH_N low while A is high, and XPULL, with its gate on A_N, pulls LATCH low while A is low.
 The load whose drain is LATCH has its gate on LATCH_N, and the other way round.
 Two small thick-oxide NMOS keepers complete the loads to a pair of cross-coupled inverters, which the pull-downs write.
 The keeper whose drain is LATCH has its gate on LATCH_N, so it holds LATCH at VSS while LATCH_N is high, and the other keeper does the same for LATCH_N.
 A thick-oxide inverter on VDDH takes LATCH_N and drives X.
+
+Both pull-downs are driven from inside the cell by an inverter with a weak NMOS and a stronger PMOS, so each pull-down turns on fast and off slowly, whatever drives A.
+A sees only the gates of XINV_N and XINV_P.
 
 .. csv-table:: Ports
    :header: "Port", "Direction", "Domain"
@@ -30,7 +34,9 @@ A thick-oxide inverter on VDDH takes LATCH_N and drives X.
 
    XINV_N, A_N, A, VSS, sg13_lv_nmos, 0.3, 0.13, 1
    XINV_P, A_N, A, VDD, sg13_lv_pmos, 1.0, 0.13, 1
-   XPULL_N, LATCH_N, A, VSS, sg13_hv_nmos, 5.1, 0.6, 3
+   XBUF_N, A_BUF, A_N, VSS, sg13_lv_nmos, 0.15, 0.13, 1
+   XBUF_P, A_BUF, A_N, VDD, sg13_lv_pmos, 1.0, 0.13, 1
+   XPULL_N, LATCH_N, A_BUF, VSS, sg13_hv_nmos, 5.1, 0.6, 3
    XPULL, LATCH, A_N, VSS, sg13_hv_nmos, 5.1, 0.6, 3
    XLOAD_N, LATCH_N, LATCH, VDDH, sg13_hv_pmos, 0.5, 0.5, 1
    XLOAD, LATCH, LATCH_N, VDDH, sg13_hv_pmos, 0.5, 0.5, 1
@@ -39,7 +45,8 @@ A thick-oxide inverter on VDDH takes LATCH_N and drives X.
    XOUT_N, X, LATCH_N, VSS, sg13_hv_nmos, 1.2, 0.6, 1
    XOUT_P, X, LATCH_N, VDDH, sg13_hv_pmos, 2.1, 0.5, 3
 
-Every thick-oxide device is at its rated length or longer, and every finger is between 0.3 µm and 1.7 µm.
+Every thick-oxide device is at its rated length or longer.
+XBUF_N is 0.15 µm wide, which is the least width the layout code accepts for sg13_lv_nmos, and every other finger is between 0.3 µm and 1.7 µm.
 The cell holds no resistor or capacitor.
 
 Sizing
@@ -51,7 +58,10 @@ A 1.5 µm pull-down against a 0.3/0.5 µm load does not flip the latch fully the
 Longer loads are weaker, but the delays then pass 2 ns and the undershoot grows (trial t2).
 We therefore keep the loads at the rated 0.5 µm and give the pull-downs the largest width the template allows, three fingers of 1.7 µm (trial t3).
 A weak NMOS and a stronger PMOS in the input inverter with a larger output inverter (trial t4), and loads of 0.5 µm (trial t5), lower the undershoot to about 0.4 V, which is still over the 0.3 V budget at every point.
-A second input inverter on XPULL_N (trial t6) makes it worse.
+A second input inverter on XPULL_N without keepers (trial t6) makes it worse, and we come back to it below.
+
+Keepers
+~~~~~~~
 
 The undershoot is a kick on the latch node that a pull-down releases.
 That node floats until the opposite node has fallen far enough to turn its load on, and while it floats it is pushed below VSS.
@@ -62,7 +72,7 @@ The shorter channel gives a stronger device, so D1 and D2 fall by about 20%.
 Trial t12 narrows the same device to 2.7 µm, which brings the worst D1 to within 0.04 ns of that of t5.
 Both are experiments only, because 0.42 µm is below the rated length.
 
-.. csv-table:: Worst undershoot of each latch node with smaller pull-down channels
+.. csv-table:: Worst undershoot of each latch node with smaller pull-down channels, A driven by sg13g2_inv_1
    :header: "Trial", "Pull-downs (µm)", "Worst D1 (ns)", "LATCH under VSS (V)", "LATCH_N under VSS (V)"
 
    t5_no_keeper, 5.1/0.6, 1.065, 0.416, 0.403
@@ -86,38 +96,94 @@ The keepers add a fight of their own, because the load must now pull the release
 That fight sets their size.
 Keepers of 0.3/0.6 µm (trial t9) leave a worst undershoot of 0.265 V, which keeps only 35 mV of the budget.
 Keepers of 0.8/0.6 µm (trial t10) give 0.207 V, but the worst D1 and D2 grow to 1.299 ns and 1.472 ns.
-We use 0.5/0.6 µm, which gives 0.240 V and adds 0.13 ns to the worst D1 of t5.
+We use 0.5/0.6 µm (trial t13), which gives 0.240 V and adds 0.13 ns to the worst D1 of t5.
+
+Driver dependence and the buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every trial up to t13 has the gate of XPULL_N on A, so the fall of A, and with it the kick on LATCH_N, is set by whatever drives A.
+The wide thick-oxide gate of XPULL_N also loads A.
+With sg13g2_inv_1, A falls from 80% to 20% of its swing in 32 to 61 ps in t13, and the worst kick on LATCH_N is 0.204 V.
+With sg13g2_inv_8, A falls in 14.5 to 18.8 ps, and the worst kick on LATCH_N grows to 0.317 V (ff, 1.32 V, 3.00 V, 125 °C).
+Trial t13 then misses the 0.3 V budget at four points, all at 125 °C, with 0.317 V at ff, 1.32 V and 3.00 V, 0.313 V at ff, 1.32 V and 3.30 V, 0.311 V at tt, 1.32 V and 3.30 V, and 0.304 V at ss, 1.32 V and 3.30 V.
+Point by point, the kick on LATCH_N grows by 87 to 114 mV from sg13g2_inv_1 to sg13g2_inv_8, and the kick on LATCH by only 8 to 14 mV.
+A single stdcell inverter on A is enough to reach these edges, so the cell must not rely on a slow A.
+
+We therefore take the gate of XPULL_N off A and drive it from a second inverter inside the cell, which makes A_BUF from A_N.
+XPULL_N turns off when A_BUF falls, which happens through XBUF_N, so the fall on its gate is now set inside the cell.
+We make XBUF_N weak, 0.15/0.13 µm, so that A_BUF falls slowly and XPULL_N gives its charge to LATCH_N over a longer time while XKEEP_N holds it.
+XBUF_P is 1.0/0.13 µm, so that XPULL_N still turns on fast when A rises.
+With XBUF_N at 0.3 µm (trial t14) the worst kick on LATCH_N is 0.191 V, against 0.115 V with 0.15 µm, while the worst D1 and D2 agree within 7 ps.
+
+The buffer lowers the kick on LATCH_N with or without keepers.
+Without keepers (trials t6 and t15) it also raises the kick on LATCH from 0.416 V to 0.557 V and 0.558 V, and that sets the worst figure, which is why t6 was worse than t5.
+With keepers the kick on LATCH falls as well, from 0.240 V in t13 to 0.135 V, so the buffer now helps on both nodes.
+These runs do not show why LATCH gains only when the keepers are present.
+With the buffer, each kick changes by at most 2 mV and each delay by at most 9 ps at any point between sg13g2_inv_1 and sg13g2_inv_8.
+The cost is delay, because XPULL_N now turns on two inverter stages after A.
+The worst D1 grows from 1.197 ns in t13 to 1.461 ns, which is still under the 2.0 ns limit.
+
+.. csv-table:: Worst undershoot of each latch node with and without the buffer
+   :header: "Trial", "Keepers", "XPULL_N gate", "Driver", "A fall, 80 to 20% (ps)", "Worst D1 (ns)", "LATCH under VSS (V)", "LATCH_N under VSS (V)"
+
+   t5_no_keeper, no, A, inv_1, 32 to 60, 1.065, 0.416, 0.403
+   t6_buffered, no, "A_BUF, XBUF_N 0.3", inv_1, 18 to 22, 1.343, 0.557, 0.179
+   t15_weak_buffer_no_keeper, no, "A_BUF, XBUF_N 0.15", inv_1, 18 to 22, 1.336, 0.558, 0.121
+   t13_keepers_a_on_pull, 0.5/0.6, A, inv_1, 32 to 61, 1.197, 0.240, 0.204
+   t14_keepers_strong_buffer, 0.5/0.6, "A_BUF, XBUF_N 0.3", inv_1, 18 to 22, 1.468, 0.134, 0.191
+   LSUP_X1, 0.5/0.6, "A_BUF, XBUF_N 0.15", inv_1, 18 to 22, 1.461, 0.135, 0.115
+   t13_keepers_a_on_pull, 0.5/0.6, A, inv_8, 14.5 to 18.8, 1.085, 0.249, 0.317
+   t14_keepers_strong_buffer, 0.5/0.6, "A_BUF, XBUF_N 0.3", inv_8, 12.0 to 15.7, 1.460, 0.134, 0.191
+   t15_weak_buffer_no_keeper, no, "A_BUF, XBUF_N 0.15", inv_8, 12.0 to 15.7, 1.329, 0.559, 0.121
+   LSUP_X1, 0.5/0.6, "A_BUF, XBUF_N 0.15", inv_8, 12.0 to 15.7, 1.453, 0.135, 0.114
+
+The A fall is the range over the 21 points, measured at the testbench's fixed 2 ps step.
+
+Trials
+~~~~~~
 
 .. csv-table:: Trial sizings, worst figure over the 21 points
-   :header: "Trial", "Change", "Worst D1 (ns)", "Worst D2 (ns)", "Under VSS (V)", "Over VDDH (V)", "Points with a miss"
+   :header: "Trial", "Change", "Driver", "Worst D1 (ns)", "Worst D2 (ns)", "Under VSS (V)", "Over VDDH (V)", "Points with a miss"
 
-   t1_first, "pull-downs 1.5/0.6, loads 0.3/0.5, inverter 0.5/0.8, output 0.8/1.5", "no switch", "no switch", 0.590, 0.237, 21
-   t2_long_load, "as t1, loads 0.3/1.0", 2.625, 2.461, 0.623, 0.205, 21
-   t3_wide_pull, "as t1, pull-downs 5.1/0.6 in three fingers", 0.800, 1.302, 0.501, 0.266, 21
-   t4_skewed_input, "as t3, inverter 0.3/1.0, output 1.2/2.1", 0.829, 1.334, 0.411, 0.297, 21
-   t5_no_keeper, "as t4, loads 0.5/0.5", 1.065, 1.232, 0.416, 0.219, 21
-   t6_buffered, "as t5, A_BUF (0.3/1.0) on XPULL_N", 1.343, 1.198, 0.557, 0.249, 21
-   t7_latch_6ff, "as t5, 6 fF from each latch node to VSS", 1.429, 1.774, 0.302, 0.109, 3
-   t8_latch_8ff, "as t5, 8 fF from each latch node to VSS", 1.537, 1.950, 0.281, 0.093, 0
-   t9_keeper_0p3, "as t5, keepers 0.3/0.6", 1.122, 1.259, 0.265, 0.186, 0
-   t10_keeper_0p8, "as t5, keepers 0.8/0.6", 1.299, 1.472, 0.207, 0.153, 0
-   t11_half_pull_charge, "as t5, pull-downs 3.6/0.42 in three fingers", 0.812, 0.971, 0.403, 0.169, 19
-   t12_short_pull_slow, "as t5, pull-downs 2.7/0.42 in three fingers", 1.100, 1.118, 0.470, 0.153, 21
-   LSUP_X1, "as t5, keepers 0.5/0.6 (final)", 1.197, 1.340, 0.240, 0.170, 0
+   t1_first, "pull-downs 1.5/0.6, loads 0.3/0.5, inverter 0.5/0.8, output 0.8/1.5", inv_1, no switch, no switch, 0.590, 0.237, 21
+   t2_long_load, "as t1, loads 0.3/1.0", inv_1, 2.625, 2.461, 0.623, 0.205, 21
+   t3_wide_pull, "as t1, pull-downs 5.1/0.6 in three fingers", inv_1, 0.800, 1.302, 0.501, 0.266, 21
+   t4_skewed_input, "as t3, inverter 0.3/1.0, output 1.2/2.1", inv_1, 0.829, 1.334, 0.411, 0.297, 21
+   t5_no_keeper, "as t4, loads 0.5/0.5", inv_1, 1.065, 1.232, 0.416, 0.219, 21
+   t6_buffered, "as t5, A_BUF (0.3/1.0) on XPULL_N", inv_1, 1.343, 1.198, 0.557, 0.249, 21
+   t7_latch_6ff, "as t5, 6 fF from each latch node to VSS", inv_1, 1.429, 1.774, 0.302, 0.109, 3
+   t8_latch_8ff, "as t5, 8 fF from each latch node to VSS", inv_1, 1.537, 1.950, 0.281, 0.093, 0
+   t9_keeper_0p3, "as t5, keepers 0.3/0.6", inv_1, 1.122, 1.259, 0.265, 0.186, 0
+   t10_keeper_0p8, "as t5, keepers 0.8/0.6", inv_1, 1.299, 1.472, 0.207, 0.153, 0
+   t11_half_pull_charge, "as t5, pull-downs 3.6/0.42 in three fingers", inv_1, 0.812, 0.971, 0.403, 0.169, 19
+   t12_short_pull_slow, "as t5, pull-downs 2.7/0.42 in three fingers", inv_1, 1.100, 1.118, 0.470, 0.153, 21
+   t13_keepers_a_on_pull, "as t5, keepers 0.5/0.6", inv_1, 1.197, 1.340, 0.240, 0.170, 0
+   t14_keepers_strong_buffer, "as t13, A_BUF (0.3/1.0) on XPULL_N", inv_1, 1.468, 1.368, 0.191, 0.184, 0
+   t15_weak_buffer_no_keeper, "as t5, A_BUF (0.15/1.0) on XPULL_N", inv_1, 1.336, 1.180, 0.558, 0.251, 21
+   LSUP_X1, "as t13, A_BUF (0.15/1.0) on XPULL_N (final)", inv_1, 1.461, 1.367, 0.135, 0.185, 0
+   t13_keepers_a_on_pull, "as t5, keepers 0.5/0.6", inv_8, 1.085, 1.316, 0.317, 0.174, 4
+   t14_keepers_strong_buffer, "as t13, A_BUF (0.3/1.0) on XPULL_N", inv_8, 1.460, 1.363, 0.191, 0.185, 0
+   t15_weak_buffer_no_keeper, "as t5, A_BUF (0.15/1.0) on XPULL_N", inv_8, 1.329, 1.175, 0.559, 0.254, 21
+   LSUP_X1, "as t13, A_BUF (0.15/1.0) on XPULL_N (final)", inv_8, 1.453, 1.362, 0.135, 0.187, 0
 
 In t1 X does not switch fully at ss and 1.08 V below 125 °C, which the table gives as no switch.
 The trials t7 and t8 add capacitors and are studies only, since the cell must hold none.
+Trial t13 is the previous final sizing, with XPULL_N on A.
 The trial netlists are in study/lsup_x1/trials/.
-The trial rows come from ``.venv/bin/python study/lsup_x1/run.py --trials``, which writes study/lsup_x1/trials.csv with the undershoot of each latch node in its own column.
-The LSUP_X1 row comes from the run in the next section.
+The inv_1 trial rows come from ``.venv/bin/python study/lsup_x1/run.py --trials``, which writes study/lsup_x1/trials.csv.
+The inv_8 trial rows come from ``.venv/bin/python study/lsup_x1/run.py --trials t13_keepers_a_on_pull t14_keepers_strong_buffer t15_weak_buffer_no_keeper --driver inv_8``, which writes study/lsup_x1/trials_inv_8.csv.
+Both files give the undershoot of each latch node and the A edges in columns of their own, and the two tables above that split the kick by node come from the same runs.
+The LSUP_X1 rows come from the runs in the next section.
 
 Results
 -------
 
-The testbench drives A from the kit's sg13g2_inv_1 on its own VDD source, so the VDD current below is the cell's alone.
+The testbench drives A from a kit inverter on its own VDD source, so the VDD current below is the cell's alone.
+The runner takes sg13g2_inv_1 by default and sg13g2_inv_8 with ``--driver inv_8``.
 The inverter's input comes from a pulse source from 0 V to the point's VDD with 100 ps edges and a 20 ns period, and X drives 10 fF.
 The transient runs for 41 ns with a fixed 2 ps step, and the figures come from the second input period.
 D1 and D2 run from the 50% point of A to the point where X has covered 90% of its own swing, for X rising and falling.
+The A rise and fall run from 20% to 80% of the swing of A, and from 80% to 20%.
 Each level is taken from the pin's own settled levels, the mean over the last 10% of each half period.
 The excursions are the worst of LATCH and LATCH_N over the whole run, below VSS and above VDDH.
 The static currents come from operating points with A held low and held high.
@@ -127,39 +193,68 @@ The nine plan points are tt (1.20 V, 3.30 V), ss (1.08 V, 3.00 V) and ff (1.32 V
 The six cross points are ss models at 1.08 V and 3.30 V, and ff models at 1.32 V and 3.00 V.
 The six high-supply points pair the highest supplies, 1.32 V and 3.30 V, with the tt and ss models.
 Every point runs at −40, 27 and 125 °C.
-For the kit's LevelUp and for trials t1, t2, t3, t6, t11 and t12, the high-supply points give a larger kick than the ff points.
+For the kit's LevelUp and for trials t1, t2, t3, t6, t11, t12 and t15, the high-supply points give a larger kick than the ff points.
 For t4 and t5 the ff points are worse by less than 10 mV.
-With the keepers the worst kick at these points is 0.222 V, below the 0.240 V at ff.
+For LSUP_X1 the worst kick at these points is 0.129 V with sg13g2_inv_1 and 0.130 V with sg13g2_inv_8, below the 0.135 V at ff.
 
-.. csv-table:: LSUP_X1
+.. csv-table:: LSUP_X1, A driven by sg13g2_inv_1
    :header: "Corner", "VDD (V)", "VDDH (V)", "T (°C)", "D1 (ns)", "D2 (ns)", "Under VSS (V)", "Over VDDH (V)", "I VDD, A low (nA)", "I VDD, A high (nA)", "I VDDH, A low (nA)", "I VDDH, A high (nA)", "Switches"
 
-   tt, 1.20, 3.30, -40, 0.387, 0.582, 0.145, 0.139, 0.011, "< 0.01", "< 0.01", "< 0.01", yes
-   tt, 1.20, 3.30, 27, 0.485, 0.709, 0.168, 0.145, 0.021, 0.045, "< 0.01", "< 0.01", yes
-   tt, 1.20, 3.30, 125, 0.599, 0.895, 0.185, 0.148, 0.4, 2.6, 0.2, 0.11, yes
-   ss, 1.08, 3.00, -40, 0.732, 0.893, 0.098, 0.124, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
-   ss, 1.08, 3.00, 27, 0.909, 1.083, 0.117, 0.130, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
-   ss, 1.08, 3.00, 125, 1.025, 1.288, 0.136, 0.135, 0.04, 0.39, 0.071, 0.036, yes
-   ff, 1.32, 3.30, -40, 0.249, 0.459, 0.189, 0.157, 0.048, 0.021, "< 0.01", "< 0.01", yes
-   ff, 1.32, 3.30, 27, 0.309, 0.561, 0.218, 0.163, 0.12, 0.5, "< 0.01", "< 0.01", yes
-   ff, 1.32, 3.30, 125, 0.393, 0.724, 0.224, 0.166, 2.2, 15, 0.59, 0.33, yes
-   ss, 1.08, 3.30, -40, 0.843, 0.931, 0.096, 0.120, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
-   ss, 1.08, 3.30, 27, 1.079, 1.150, 0.114, 0.126, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
-   ss, 1.08, 3.30, 125, 1.197, 1.340, 0.132, 0.131, 0.04, 0.39, 0.075, 0.039, yes
-   ff, 1.32, 3.00, -40, 0.245, 0.486, 0.210, 0.162, 0.048, 0.021, "< 0.01", "< 0.01", yes
-   ff, 1.32, 3.00, 27, 0.302, 0.595, 0.237, 0.168, 0.12, 0.5, "< 0.01", "< 0.01", yes
-   ff, 1.32, 3.00, 125, 0.382, 0.771, 0.240, 0.170, 2.2, 15, 0.55, 0.3, yes
-   tt, 1.32, 3.30, -40, 0.297, 0.527, 0.180, 0.158, 0.015, "< 0.01", "< 0.01", "< 0.01", yes
-   tt, 1.32, 3.30, 27, 0.367, 0.640, 0.209, 0.162, 0.028, 0.051, "< 0.01", "< 0.01", yes
-   tt, 1.32, 3.30, 125, 0.460, 0.819, 0.222, 0.164, 0.43, 2.9, 0.2, 0.11, yes
-   ss, 1.32, 3.30, -40, 0.354, 0.613, 0.166, 0.165, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
-   ss, 1.32, 3.30, 27, 0.434, 0.741, 0.192, 0.168, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
-   ss, 1.32, 3.30, 125, 0.538, 0.936, 0.209, 0.168, 0.05, 0.47, 0.075, 0.039, yes
+   tt, 1.20, 3.30, -40, 0.546, 0.598, 0.085, 0.129, 0.013, 0.011, "< 0.01", "< 0.01", yes
+   tt, 1.20, 3.30, 27, 0.649, 0.728, 0.100, 0.136, 0.069, 0.065, "< 0.01", "< 0.01", yes
+   tt, 1.20, 3.30, 125, 0.778, 0.915, 0.114, 0.146, 3, 2.9, 0.2, 0.11, yes
+   ss, 1.08, 3.00, -40, 0.977, 0.916, 0.073, 0.111, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
+   ss, 1.08, 3.00, 27, 1.157, 1.111, 0.087, 0.117, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
+   ss, 1.08, 3.00, 125, 1.287, 1.315, 0.101, 0.126, 0.43, 0.42, 0.071, 0.036, yes
+   ff, 1.32, 3.30, -40, 0.366, 0.474, 0.111, 0.154, 0.073, 0.067, "< 0.01", "< 0.01", yes
+   ff, 1.32, 3.30, 27, 0.433, 0.574, 0.125, 0.164, 0.63, 0.61, "< 0.01", "< 0.01", yes
+   ff, 1.32, 3.30, 125, 0.530, 0.738, 0.130, 0.179, 17, 17, 0.59, 0.33, yes
+   ss, 1.08, 3.30, -40, 1.089, 0.954, 0.066, 0.107, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
+   ss, 1.08, 3.30, 27, 1.329, 1.177, 0.079, 0.113, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
+   ss, 1.08, 3.30, 125, 1.461, 1.367, 0.092, 0.121, 0.43, 0.42, 0.075, 0.039, yes
+   ff, 1.32, 3.00, -40, 0.362, 0.502, 0.114, 0.160, 0.073, 0.067, "< 0.01", "< 0.01", yes
+   ff, 1.32, 3.00, 27, 0.426, 0.609, 0.129, 0.171, 0.63, 0.61, "< 0.01", "< 0.01", yes
+   ff, 1.32, 3.00, 125, 0.520, 0.784, 0.135, 0.185, 17, 17, 0.55, 0.3, yes
+   tt, 1.32, 3.30, -40, 0.433, 0.543, 0.105, 0.150, 0.018, 0.016, "< 0.01", "< 0.01", yes
+   tt, 1.32, 3.30, 27, 0.510, 0.657, 0.120, 0.158, 0.083, 0.077, "< 0.01", "< 0.01", yes
+   tt, 1.32, 3.30, 125, 0.619, 0.836, 0.129, 0.169, 3.3, 3.2, 0.2, 0.11, yes
+   ss, 1.32, 3.30, -40, 0.515, 0.632, 0.094, 0.156, "< 0.01", "< 0.01", "< 0.01", "< 0.01", yes
+   ss, 1.32, 3.30, 27, 0.606, 0.760, 0.108, 0.161, 0.012, 0.011, "< 0.01", "< 0.01", yes
+   ss, 1.32, 3.30, 125, 0.728, 0.957, 0.120, 0.168, 0.52, 0.51, 0.075, 0.039, yes
+
+With sg13g2_inv_8 the static currents of LSUP_X1 are the same as with sg13g2_inv_1 to the digits given, so the next table leaves them out and gives the A edges and each latch node instead.
+
+.. csv-table:: LSUP_X1, A driven by sg13g2_inv_8
+   :header: "Corner", "VDD (V)", "VDDH (V)", "T (°C)", "A rise (ps)", "A fall (ps)", "D1 (ns)", "D2 (ns)", "LATCH under VSS (V)", "LATCH_N under VSS (V)", "Over VDDH (V)", "Switches"
+
+   tt, 1.20, 3.30, -40, 15.5, 13.0, 0.541, 0.594, 0.087, 0.063, 0.130, yes
+   tt, 1.20, 3.30, 27, 16.1, 13.5, 0.644, 0.724, 0.101, 0.094, 0.137, yes
+   tt, 1.20, 3.30, 125, 16.8, 14.6, 0.774, 0.911, 0.112, 0.114, 0.148, yes
+   ss, 1.08, 3.00, -40, 15.3, 12.7, 0.968, 0.911, 0.056, 0.073, 0.112, yes
+   ss, 1.08, 3.00, 27, 16.6, 13.7, 1.149, 1.105, 0.070, 0.087, 0.118, yes
+   ss, 1.08, 3.00, 125, 18.4, 15.7, 1.280, 1.310, 0.083, 0.101, 0.127, yes
+   ff, 1.32, 3.30, -40, 13.5, 12.0, 0.363, 0.470, 0.112, 0.066, 0.156, yes
+   ff, 1.32, 3.30, 27, 13.9, 12.3, 0.429, 0.571, 0.126, 0.086, 0.166, yes
+   ff, 1.32, 3.30, 125, 14.6, 13.5, 0.527, 0.735, 0.131, 0.110, 0.180, yes
+   ss, 1.08, 3.30, -40, 15.3, 12.7, 1.080, 0.948, 0.055, 0.066, 0.109, yes
+   ss, 1.08, 3.30, 27, 16.6, 13.7, 1.320, 1.171, 0.067, 0.079, 0.114, yes
+   ss, 1.08, 3.30, 125, 18.4, 15.7, 1.453, 1.362, 0.080, 0.092, 0.123, yes
+   ff, 1.32, 3.00, -40, 13.5, 12.0, 0.359, 0.498, 0.115, 0.068, 0.162, yes
+   ff, 1.32, 3.00, 27, 13.9, 12.3, 0.422, 0.606, 0.130, 0.090, 0.172, yes
+   ff, 1.32, 3.00, 125, 14.6, 13.5, 0.517, 0.781, 0.135, 0.114, 0.187, yes
+   tt, 1.32, 3.30, -40, 14.7, 12.4, 0.429, 0.540, 0.106, 0.060, 0.151, yes
+   tt, 1.32, 3.30, 27, 15.1, 12.8, 0.506, 0.654, 0.121, 0.081, 0.159, yes
+   tt, 1.32, 3.30, 125, 15.7, 13.9, 0.615, 0.833, 0.130, 0.106, 0.170, yes
+   ss, 1.32, 3.30, -40, 15.2, 12.6, 0.511, 0.628, 0.095, 0.054, 0.157, yes
+   ss, 1.32, 3.30, 27, 16.0, 13.2, 0.601, 0.757, 0.110, 0.073, 0.162, yes
+   ss, 1.32, 3.30, 125, 16.8, 14.4, 0.724, 0.953, 0.121, 0.095, 0.169, yes
+
+With sg13g2_inv_1 the A rise of LSUP_X1 takes 20.5 to 26.1 ps and the A fall 18.1 to 22.2 ps.
 
 The kit's sg13g2_LevelUp from sg13g2_io ran through the same testbench for comparison.
 Its thick-oxide devices are 0.45 µm long, which is below the rated lengths of 0.6 µm for NMOS and 0.5 µm for PMOS, so it is a reference and not a usable cell.
 
-.. csv-table:: sg13g2_LevelUp
+.. csv-table:: sg13g2_LevelUp, A driven by sg13g2_inv_1
    :header: "Corner", "VDD (V)", "VDDH (V)", "T (°C)", "D1 (ns)", "D2 (ns)", "Under VSS (V)", "Over VDDH (V)", "I VDD, A low (nA)", "I VDD, A high (nA)", "I VDDH, A low (nA)", "I VDDH, A high (nA)", "Switches"
 
    tt, 1.20, 3.30, -40, 0.576, 0.601, 0.517, 0.170, 0.057, "< 0.01", "< 0.01", "< 0.01", yes
@@ -184,18 +279,29 @@ Its thick-oxide devices are 0.45 µm long, which is below the rated lengths of 0
    ss, 1.32, 3.30, 27, 0.596, 0.783, 0.539, 0.220, 0.042, 0.014, "< 0.01", "< 0.01", yes
    ss, 1.32, 3.30, 125, 0.711, 0.993, 0.476, 0.224, 0.85, 2.1, 0.098, 0.046, yes
 
-Every figure in these two tables comes from ``.venv/bin/python study/lsup_x1/run.py``, run from the repository's root, with the deck template study/lsup_x1/bench.cir.in and the kit's ngspice models for the point's corner.
-The runner writes study/lsup_x1/results.csv, and its run folders are under build/study/lsup_x1/.
+.. csv-table:: Worst figure over the 21 points with each driver
+   :header: "Design", "Driver", "Worst D1 (ns)", "Worst D2 (ns)", "Under VSS (V)", "Over VDDH (V)", "Points with a miss"
+
+   LSUP_X1, inv_1, "1.461 (ss, 1.08 V, 3.30 V, 125 °C)", "1.367 (ss, 1.08 V, 3.30 V, 125 °C)", "0.135 (ff, 1.32 V, 3.00 V, 125 °C)", "0.185 (ff, 1.32 V, 3.00 V, 125 °C)", 0
+   LSUP_X1, inv_8, "1.453 (ss, 1.08 V, 3.30 V, 125 °C)", "1.362 (ss, 1.08 V, 3.30 V, 125 °C)", "0.135 (ff, 1.32 V, 3.00 V, 125 °C)", "0.187 (ff, 1.32 V, 3.00 V, 125 °C)", 0
+   sg13g2_LevelUp, inv_1, "1.736 (ss, 1.08 V, 3.30 V, 125 °C)", "1.534 (ss, 1.08 V, 3.30 V, 125 °C)", "0.564 (ss, 1.32 V, 3.30 V, −40 °C)", "0.225 (ff, 1.32 V, 3.00 V, 125 °C)", 21
+   sg13g2_LevelUp, inv_8, "1.630 (ss, 1.08 V, 3.30 V, 125 °C)", "1.504 (ss, 1.08 V, 3.30 V, 125 °C)", "0.598 (ss, 1.32 V, 3.30 V, −40 °C)", "0.326 (ff, 1.32 V, 3.00 V, 125 °C)", 21
+
+Every figure in the tables of this section comes from ``.venv/bin/python study/lsup_x1/run.py`` for sg13g2_inv_1 and ``.venv/bin/python study/lsup_x1/run.py --driver inv_8`` for sg13g2_inv_8, run from the repository's root, with the deck template study/lsup_x1/bench.cir.in and the kit's ngspice models for the point's corner.
+The runner writes study/lsup_x1/results.csv and study/lsup_x1/results_inv_8.csv, and its run folders are under build/study/lsup_x1/inv_1/ and build/study/lsup_x1/inv_8/.
 
 Margins
 -------
 
-LSUP_X1 meets every target at all 21 points, and no figure misses.
-The worst undershoot is 0.240 V (ff, 1.32 V, 3.00 V, 125 °C).
-At VDDH = 3.3 V the worst is 0.224 V (ff, 125 °C), which puts at most 3.52 V across the gate of the opposite load, under the 3.6 V peak limit of thick oxide.
-The overshoot above VDDH is at most 0.170 V (ff, 1.32 V, 3.00 V, 125 °C).
-The worst delays are 1.197 ns for D1 and 1.340 ns for D2, both at ss, 1.08 V, 3.30 V and 125 °C.
-The largest static current is 15 nA from VDD at ff and 125 °C with A high, and the largest from VDDH is 0.59 nA at the same point with A low.
+LSUP_X1 meets every target at all 21 points with both drivers, and no figure misses.
+The worst undershoot is 0.135 V with either driver (ff, 1.32 V, 3.00 V, 125 °C).
+At VDDH = 3.3 V the worst is 0.130 V with sg13g2_inv_1 and 0.131 V with sg13g2_inv_8 (ff, 1.32 V, 125 °C), which puts at most 3.431 V across the gate of the opposite load, under the 3.6 V peak limit of thick oxide.
+The overshoot above VDDH is at most 0.185 V with sg13g2_inv_1 and 0.187 V with sg13g2_inv_8 (ff, 1.32 V, 3.00 V, 125 °C).
+The worst delays are 1.461 ns for D1 and 1.367 ns for D2 with sg13g2_inv_1, and 1.453 ns and 1.362 ns with sg13g2_inv_8, all at ss, 1.08 V, 3.30 V and 125 °C.
+The largest static current is 17 nA from VDD at ff and 125 °C in either input state, and the largest from VDDH is 0.59 nA at ff, 1.32 V, 3.30 V and 125 °C with A low.
 The stress monitor itself was not run in this study, so the overstress figures are still to come from it.
+The switching threshold of A and the current drawn with A held between the rails were not run either.
 
-The kit's LevelUp misses the 0.3 V undershoot budget at all 21 points, with 0.423 to 0.564 V.
+The previous sizing, trial t13, misses the 0.3 V undershoot budget at four points with sg13g2_inv_8, as given under Sizing.
+The kit's LevelUp misses the 0.3 V undershoot budget at all 21 points with both drivers, with 0.423 to 0.564 V with sg13g2_inv_1 and 0.467 to 0.598 V with sg13g2_inv_8.
+With sg13g2_inv_8 it also misses the 0.3 V overshoot budget at eight points, with up to 0.326 V at ff, 1.32 V, 3.00 V and 125 °C.

@@ -95,3 +95,41 @@ def test_excursion_picks_worst_node(order):
     under, over = study.excursion([deep, shallow][::order], 0.0, 3.3)
     assert under == pytest.approx(0.42)
     assert over == pytest.approx(0.22)
+
+
+def test_transition_of_falling_ramp():
+    time = np.linspace(0, 2 * EDGE, 200001)
+    wave = ramp(time, EDGE + 0.1e-9, EDGE + 0.2e-9, 1.2, 0.0)
+
+    # 20% to 80% of a 100 ps ramp
+    assert study.transition(time, wave, EDGE, HALF) == pytest.approx(60e-12, abs=0.5e-12)
+
+
+def test_default_driver_keeps_table_name():
+    assert study.table_path(study.RESULTS, "inv_1") == study.RESULTS
+    assert study.table_path(study.RESULTS, "inv_8").name == "results_inv_8.csv"
+    assert study.table_path(study.TRIAL_RESULTS, "inv_8").name == "trials_inv_8.csv"
+
+
+@pytest.mark.parametrize("driver", sorted(study.DRIVERS))
+def test_deck_instantiates_driver(tmp_path, driver):
+    study.write_deck(study.LSUP, study.POINTS[0], driver, tmp_path)
+
+    lines = (tmp_path / "bench.cir").read_text().splitlines()
+    assert [line for line in lines if line.startswith("XDRIVE")] == \
+        [f"XDRIVE a in vdrive 0 {study.DRIVERS[driver]}"]
+
+
+def test_unknown_driver_is_refused():
+    with pytest.raises(SystemExit):
+        study.main(["--driver", "inv_3"])
+
+
+def test_named_trials_are_selected():
+    duts = study.trial_duts(["t13_keepers_a_on_pull", "t5_no_keeper"])
+    assert [dut.name for dut, _ in duts] == ["t5_no_keeper", "t13_keepers_a_on_pull"]
+
+
+def test_unknown_trial_raises():
+    with pytest.raises(ValueError):
+        study.trial_duts(["t99_missing"])

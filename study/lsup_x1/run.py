@@ -2,7 +2,8 @@
 
 Runs the bench deck at 21 supply, model and temperature points and writes the
 delays, latch-node excursions, static currents and full switching of each point
-to a table beside this script. With --trials it runs the sizings in trials/.
+to a table beside this script. A is driven by a kit inverter of a chosen size,
+and with --trials the runner takes the sizings in trials/ instead of the cell.
 """
 
 import argparse
@@ -48,6 +49,8 @@ FALL_EDGE = FIRST_EDGE + 2 * HALF_PERIOD
 RISE_EDGE = FIRST_EDGE + 3 * HALF_PERIOD
 SETTLED_WINDOWS = [FIRST_EDGE + k * HALF_PERIOD for k in range(1, 5)]
 
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
 SWITCH_SHARE = 0.1
 EXCURSION_LIMIT = 0.3
 DELAY_LIMIT_NS = 2.0
@@ -56,6 +59,10 @@ STATIC_LIMIT_NA = {-40: 100.0, 27: 100.0, 125: 1000.0}
 
 class MeasurementError(RuntimeError):
     pass
+
+
+DRIVERS = {"inv_1": "sg13g2_inv_1", "inv_8": "sg13g2_inv_8"}
+DEFAULT_DRIVER = "inv_1"
 
 
 @dataclass(frozen=True)
@@ -157,6 +164,15 @@ def edge_delay(time, source, target, edge, half_period):
     return stop - start
 
 
+def transition(time, wave, edge, half_period):
+    """Time the wave takes from 20% to 80% of its own swing at the edge."""
+    s0, s1 = swing(time, wave, edge, half_period)
+    rising = s1 > s0
+    start = crossing(time, wave, s0 + SLEW_LOW * (s1 - s0), edge, rising)
+    stop = crossing(time, wave, s0 + SLEW_HIGH * (s1 - s0), start, rising)
+    return stop - start
+
+
 def excursion(waves, low, high):
     """Worst excursion of any node below low and above high, positive past the rail."""
     under = max(low - float(np.min(wave)) for wave in waves)
@@ -173,13 +189,20 @@ def switches(time, wave, low, high):
 
 # Runs
 
-def write_deck(dut, point, folder):
+def table_path(base, driver):
+    if driver == DEFAULT_DRIVER:
+        return base
+    return base.with_name(f"{base.stem}_{driver}{base.suffix}")
+
+
+def write_deck(dut, point, driver, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.raw"):
         old.unlink()
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     text = Template(DECK.read_text()).substitute(
         dut=dut.name, point=point.name, corner=point.corner, temp=point.temp,
+        driver=DRIVERS[driver],
         vdd=f"{point.vdd:.2f}", vddh=f"{point.vddh:.2f}",
         stdcell=STDCELL, dut_file=dut.netlist, dut_instance=dut.instance,
         latch=dut.latch, latch_n=dut.latch_n)
@@ -220,6 +243,9 @@ def measure(dut, point, folder):
         if not row[key] <= DELAY_LIMIT_NS:
             misses.append(key)
 
+    for key, edge in (("a_rise_ps", RISE_EDGE), ("a_fall_ps", FALL_EDGE)):
+        row[key] = transition(time, a, edge, HALF_PERIOD) * 1e12
+
     row["under_v"], row["over_v"] = excursion([waves[latch], waves[latch_n]], 0.0, point.vddh)
     row["under_latch_v"] = excursion([waves[latch]], 0.0, point.vddh)[0]
     row["under_latch_n_v"] = excursion([waves[latch_n]], 0.0, point.vddh)[0]
@@ -242,26 +268,28 @@ def measure(dut, point, folder):
     return row
 
 
-def run_point(dut, point, tag):
-    folder = RUN_DIR / tag / point.name
-    write_deck(dut, point, folder)
+def run_point(dut, point, driver, tag):
+    folder = RUN_DIR / driver / tag / point.name
+    write_deck(dut, point, driver, folder)
     simulate(folder)
     return measure(dut, point, folder)
 
 
-def run_all(duts_and_tags):
-    jobs = [(dut, point, tag) for dut, tag in duts_and_tags for point in POINTS]
+def run_all(duts_and_tags, driver):
+    jobs = [(dut, point, driver, tag) for dut, tag in duts_and_tags for point in POINTS]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         return list(pool.map(lambda job: run_point(*job), jobs))
 
 
 # Tables
 
-COLUMNS = ["dut", "corner", "vdd", "vddh", "temp", "d1_ns", "d2_ns", "under_v", "over_v",
+COLUMNS = ["dut", "corner", "vdd", "vddh", "temp", "a_rise_ps", "a_fall_ps",
+           "d1_ns", "d2_ns", "under_v", "over_v",
            "under_latch_v", "under_latch_n_v",
            "i_vdd_a_low_na", "i_vdd_a_high_na", "i_vddh_a_low_na", "i_vddh_a_high_na",
            "switches", "misses"]
-FORMATS = {"vdd": "{:.2f}", "vddh": "{:.2f}", "d1_ns": "{:.3f}", "d2_ns": "{:.3f}",
+FORMATS = {"vdd": "{:.2f}", "vddh": "{:.2f}", "a_rise_ps": "{:.1f}", "a_fall_ps": "{:.1f}",
+           "d1_ns": "{:.3f}", "d2_ns": "{:.3f}",
            "under_v": "{:.3f}", "over_v": "{:.3f}", "under_latch_v": "{:.3f}",
            "under_latch_n_v": "{:.3f}", "i_vdd_a_low_na": "{:.3g}",
            "i_vdd_a_high_na": "{:.3g}", "i_vddh_a_low_na": "{:.3g}", "i_vddh_a_high_na": "{:.3g}"}
@@ -276,19 +304,22 @@ def write_table(path, rows, command):
             writer.writerow([FORMATS.get(c, "{}").format(row[c]) for c in COLUMNS])
 
 
+EXCURSIONS = ("under_v", "under_latch_v", "under_latch_n_v", "over_v")
+
+
 def summary(rows):
     """Worst figure of each kind for every design, a failed delay counted as the worst."""
     lines = []
     for dut in dict.fromkeys(row["dut"] for row in rows):
         own = [row for row in rows if row["dut"] == dut]
         worst = {key: max(own, key=lambda row: -math.inf if math.isnan(row[key]) else row[key])
-                 for key in ("under_v", "over_v")}
+                 for key in EXCURSIONS}
         for key in ("d1_ns", "d2_ns"):
             failed = [row for row in own if math.isnan(row[key])]
             worst[key] = failed[0] if failed else max(own, key=lambda row: row[key])
         parts = [f"{key} {worst[key][key]:.3f} at {worst[key]['corner']} "
                  f"{worst[key]['vdd']:.2f}/{worst[key]['vddh']:.2f} V {worst[key]['temp']} C"
-                 for key in ("d1_ns", "d2_ns", "under_v", "over_v")]
+                 for key in ("d1_ns", "d2_ns", *EXCURSIONS)]
         missed = sum(1 for row in own if row["misses"])
         lines.append(f"{dut}: " + ", ".join(parts) + f", {missed} of {len(own)} points with a miss")
     return lines
@@ -298,9 +329,14 @@ def trial_number(name):
     return int(name[1:].split("_", 1)[0])
 
 
-def trial_duts():
+def trial_duts(names=()):
     duts = []
     netlists = sorted((STUDY / "trials").glob("*.spice"), key=lambda path: trial_number(path.stem))
+    unknown = set(names) - {netlist.stem for netlist in netlists}
+    if unknown:
+        raise ValueError(f"no trial named {', '.join(sorted(unknown))} in {STUDY / 'trials'}")
+    if names:
+        netlists = [netlist for netlist in netlists if netlist.stem in names]
     for netlist in netlists:
         duts.append((Dut(netlist.stem, netlist, LSUP.instance, LSUP.latch, LSUP.latch_n),
                      f"trials/{netlist.stem}"))
@@ -309,16 +345,21 @@ def trial_duts():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--trials", action="store_true", help="run the candidate sizings in trials/")
+    parser.add_argument("--trials", nargs="*", metavar="TRIAL",
+                        help="run the candidate sizings in trials/, all of them or those named")
+    parser.add_argument("--driver", choices=sorted(DRIVERS), default=DEFAULT_DRIVER,
+                        help="kit inverter that drives A (default %(default)s)")
     args = parser.parse_args(argv)
+    command = " ".join([COMMAND, *(argv if argv is not None else sys.argv[1:])])
 
-    if args.trials:
-        rows = run_all(trial_duts())
-        write_table(TRIAL_RESULTS, rows, f"{COMMAND} --trials")
+    if args.trials is not None:
+        rows = run_all(trial_duts(args.trials), args.driver)
+        write_table(table_path(TRIAL_RESULTS, args.driver), rows, command)
     else:
-        rows = run_all([(LSUP, "LSUP_X1"), (LEVELUP, "sg13g2_LevelUp")])
-        write_table(RESULTS, rows, COMMAND)
+        rows = run_all([(LSUP, "LSUP_X1"), (LEVELUP, "sg13g2_LevelUp")], args.driver)
+        write_table(table_path(RESULTS, args.driver), rows, command)
 
+    print(f"A driven by {DRIVERS[args.driver]}")
     for line in summary(rows):
         print(line)
     return 0
