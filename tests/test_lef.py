@@ -84,23 +84,23 @@ def test_missing_cell_is_refused(tmp_path):
         cell_abstract(small_cell(tmp_path), "NO_CELL", DIRECTIONS)
 
 
-def test_height_off_the_template_is_refused(tmp_path):
+def rails_only(tmp_path, *outline):
     drawing = Drawing(Frame.of_sites("T", 10))
-    drawing.box("prBoundary", 0, 0, 4.8, 6.30)
+    drawing.box("prBoundary", *outline)
     drawing.rails()
     drawing.finish()
-    gds = drawing.write(tmp_path / "T.gds")
+    return drawing.write(tmp_path / "T.gds")
+
+
+def test_height_off_the_template_is_refused(tmp_path):
+    gds = rails_only(tmp_path, 0, 0, 4.8, 6.30)
     with pytest.raises(LefError, match="height 6.300"):
         cell_abstract(gds, "T", {"VDD": "INOUT", "VSS": "INOUT"})
 
 
 def test_outline_off_the_origin_is_refused(tmp_path):
-    drawing = Drawing(Frame.of_sites("T", 10))
-    drawing.box("prBoundary", 0.48, 0, 5.28, 6.72)
-    drawing.rails()
-    drawing.finish()
-    gds = drawing.write(tmp_path / "T.gds")
-    with pytest.raises(LefError):
+    gds = rails_only(tmp_path, 0.48, 0, 5.28, 6.72)
+    with pytest.raises(LefError, match="origin"):
         cell_abstract(gds, "T", {"VDD": "INOUT", "VSS": "INOUT"})
 
 
