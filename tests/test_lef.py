@@ -86,7 +86,7 @@ def test_missing_cell_is_refused(tmp_path):
 
 def rails_only(tmp_path, *outline):
     drawing = Drawing(Frame.of_sites("T", 10))
-    drawing.box("prBoundary", *outline)
+    drawing.box("prBoundaryboundary", *outline)
     drawing.rails()
     drawing.finish()
     return drawing.write(tmp_path / "T.gds")

@@ -35,10 +35,6 @@ MINIMUM = {
     "sg13_hv_pmos": (0.30, 0.40),
 }
 
-# ihp-gdsfactory has no name for the datatype the kit's cells use as outline
-OWN_LAYERS = {"prBoundary": (189, 4)}
-
-
 class SizeError(ValueError):
     pass
 
@@ -70,17 +66,14 @@ def check_size(name: str, model: str, width: float, length: float, fingers: int 
 
 @lru_cache(maxsize=None)
 def layer_map() -> dict:
-    """Layer name to (layer, datatype), from ihp-gdsfactory's map and our own."""
+    """Layer name to (layer, datatype), from ihp-gdsfactory's map."""
     # find_spec locates the package without importing it, which takes seconds
     spec = importlib.util.find_spec("ihp")
     if spec is None or not spec.submodule_search_locations:
         raise RuntimeError("ihp-gdsfactory is not installed")
     path = Path(spec.submodule_search_locations[0]) / "layers.yaml"
     views = yaml.safe_load(path.read_text())["LayerViews"]
-    layers = {name: tuple(view["layer"]) for name, view in views.items() if "layer" in view}
-    for name, pair in OWN_LAYERS.items():
-        layers[name] = pair
-    return layers
+    return {name: tuple(view["layer"]) for name, view in views.items() if "layer" in view}
 
 
 def kit_library() -> db.Library:

@@ -53,7 +53,7 @@ class Drawing:
     # Outline and rails
 
     def outline(self) -> None:
-        self.box("prBoundary", 0, 0, self.frame.width, self.frame.height)
+        self.box("prBoundaryboundary", 0, 0, self.frame.width, self.frame.height)
 
     def rails(self) -> None:
         half = template.RAIL_WIDTH / 2

@@ -55,9 +55,9 @@ def cell_abstract(gds, cell_name: str, directions: dict, macro_class: str = "COR
     if cell is None:
         raise LefError(f"{gds}: no cell {cell_name}")
     layers = layer_map()
-    outline_index = layout.find_layer(*layers["prBoundary"])
+    outline_index = layout.find_layer(*layers["prBoundaryboundary"])
     if outline_index is None or cell.shapes(outline_index).is_empty():
-        raise LefError(f"{gds}: {cell_name} has no outline on prBoundary")
+        raise LefError(f"{gds}: {cell_name} has no outline on prBoundary (189/4)")
     outline = db.Region(cell.shapes(outline_index)).bbox()
     if outline.left != 0 or outline.bottom != 0:
         raise LefError(f"{cell_name}: the outline must start at the origin, not at {outline.to_dtype(template.DBU)}")
