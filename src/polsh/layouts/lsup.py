@@ -50,7 +50,9 @@ def draw(schematic) -> Drawing:
     thin_lefts.append(thin_lefts[0] + max(width_of[d.name] for d in thin[0]) + THIN_GAP)
     thin_right = thin_lefts[1] + max(width_of[d.name] for d in thin[1])
     thin_well_right = thin_lefts[1] + width_of["XBUF_P"] + THIN_WELL_ENCLOSURE
-    x = thin_right + OXIDE_TO_THIN_ACTIV + OXIDE_PAST_ACTIV
+    # A pull-down taller than the thin NMOS reaches past the bottom of the thin
+    # well, so it must also keep NW.d1 from that well's side
+    x = max(thin_right + OXIDE_TO_THIN_ACTIV + OXIDE_PAST_ACTIV, thin_well_right + THICK_WELL_ENCLOSURE)
     lefts = {}
     for nmos in nmos_row:
         lefts[nmos.name] = x
@@ -78,18 +80,19 @@ def draw(schematic) -> Drawing:
     upper = {under: drawing.place(p, lefts[under], PMOS_TOP - finger_width(p)) for under, p in pmos_over.items()}
     thick_pmos = list(upper.values())
 
+    # The upper wires run over the thick-oxide devices only, so the thin PMOS
+    # need clear only the lower pads, which lets the pull-downs grow taller
     nmos_top = max([inv_n.activ.top, buf_n.activ.top] + [n.activ.top for n in lower.values()])
-    pmos_bottom = min([inv_p.activ.bottom, buf_p.activ.bottom] + [p.activ.bottom for p in thick_pmos])
+    thin_pmos_bottom = min(inv_p.activ.bottom, buf_p.activ.bottom)
+    thick_pmos_bottom = min(p.activ.bottom for p in thick_pmos)
     lower_pads = nmos_top + PAD_CLEARANCE
-    upper_pads = pmos_bottom - PAD_CLEARANCE
-    if upper_pads - lower_pads < PAD + 0.18:
-        raise ValueError(f"LSUP_X1: {pmos_bottom - nmos_top:.3f} um between the rows leaves no room for gate pads")
+    upper_pads = thick_pmos_bottom - PAD_CLEARANCE
+    if upper_pads - lower_pads < PAD + 0.18 or thin_pmos_bottom - lower_pads < PAD_CLEARANCE:
+        raise ValueError(f"LSUP_X1: {thick_pmos_bottom - nmos_top:.3f} um between the rows leaves no room for gate pads")
 
     # Wells, implant and thick oxide
-    thin_pmos_bottom = min(inv_p.activ.bottom, buf_p.activ.bottom)
     drawing.box("NWelldrawing", NWELL_INSET, thin_pmos_bottom - THIN_WELL_ENCLOSURE,
                 thin_well_right, PMOS_TOP + THIN_WELL_ENCLOSURE)
-    thick_pmos_bottom = min(p.activ.bottom for p in thick_pmos)
     well_bottom = thick_pmos_bottom - THICK_WELL_ENCLOSURE
     if well_bottom < max(n.activ.top for n in lower.values()) + THICK_WELL_ENCLOSURE - 1e-6:
         raise ValueError("LSUP_X1: the thick-oxide PMOS and NMOS are too wide for the cell height")
