@@ -36,8 +36,9 @@ First review
      - The kick must stay under 0.3 V, which the schematic study checks before
        layout. Sizing alone left LSUP_X1 at 0.35 to 0.42 V. Two
        thick-oxide keepers now hold the released latch node at VSS, and both
-       pull-downs are driven by the cell's own inverters (L1), which brings
-       the worst kick to 0.135 V and the worst D1 to 1.46 ns.
+       pull-downs are driven by the cell's own inverters (L1), which brought
+       the worst kick to 0.135 V and the worst D1 to 1.46 ns. After the
+       resizing for write margin (DR11) they are 0.178 V and 1.155 ns.
      - The LSUP_X1 schematic study (``doc/lsup_x1_study.rst``), with no miss
        at its 21 points. The overstress rows on the extracted cell wait for
        the stress monitor.
@@ -323,3 +324,79 @@ models and on the extracted layout. The runs were not kept in the repository.
      - The fix of L1 should move the flip to a VDD of about 0.6 V. A power-up
        bench with the stress monitor must confirm it.
      - Not built yet (power-up bench).
+
+Review of the first landing
+---------------------------
+
+The first drawn LSUP_X1 was then tried as a library user would try it, on its
+extracted netlist and beside the kit's LevelUp. The rows below are the findings
+that the write-margin work takes up. The others wait for the compact layout,
+the pin-access check and the test die, and each has a row in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR11
+     - With the slow models at -40 C and VDDH at 3.3 V, the latch was written
+       from its wrong state only once VDD passed about 1.0 V, which left
+       75 mV of the 1.08 V corner. A yield row at 1.08 V would have passed
+       this cell, because mismatch moves that figure by only a few mV.
+     - high
+     - The least VDD that writes the latch, ``vdd_write_v``, is a figure held
+       to 0.97 V at the nine plan points, and its mean plus three sigma over
+       30 mismatch samples at ss and -40 C to 1.00 V. LSUP_X1 was resized for
+       it with taller pull-down fingers and longer loads, and now needs at
+       most 0.9405 V, or 0.9502 V as the mean plus three sigma.
+     - The bench ``benches/lsup_x1_write.sp`` and the spec rows
+       ``lsup_x1_vdd_write`` and ``lsup_x1_vdd_write_mismatch``, run by
+       ``signoff run`` on the extracted cell. ``tests/test_write_bench.py``
+       holds the bench to a slow VDD ramp, and the trials are in
+       ``doc/lsup_x1_study.rst``.
+   * - DR15
+     - The package required gdsfactory, gplugins, pdk-schema and scikit-rf,
+       and imported none of them.
+     - low
+     - The package requires klayout and pyyaml, which it imports, and its
+       test extra numpy, spicelib and pytest, which the tests and the study
+       import. ihp-gdsfactory is still installed without its dependencies,
+       for the cni module that the kit's PCells import and for its layer map,
+       which also names the outline layer 189/4.
+     - The install step of ``.ci/run``, which installs ``requirements.lock``
+       into a fresh environment before the tests run.
+
+Found while building the write-margin bench
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B3
+     - The first write bench swept the VDD of both cells at once. Where the
+       state of one ceased to exist, ngspice solved the whole circuit afresh
+       and reset the other cell too, so both reported the smaller figure and
+       the bench gave the easier side of the latch.
+     - high
+     - Each cell is swept while the other has no VDD.
+     - ``tests/test_write_bench.py``, which narrows each pull-down in turn
+       and requires the figure of the narrowed side.
+   * - B4
+     - In a latch without keepers the released node floats, so the wrong
+       state set by ``.nodeset`` is not held, and the sweep reports wherever
+       X happens to switch.
+     - medium
+     - The bench requires both latch nodes within 10% of VDDH of their rails
+       at the start of each sweep, and otherwise prints no figure.
+     - ``tests/test_write_bench.py``, with a cell that has no keepers.

@@ -20,10 +20,13 @@ A cell that does not use VDD still carries its rail, and the rail is a port of
 the schematic with nothing attached.
 
 TAP and LSUP_X1 both fit the 16-track height, so the height was not grown.
-LSUP_X1 fits with little to spare. Its widest thick-oxide NMOS finger and its
-widest thick-oxide PMOS finger can add up to about 3.0 um, because the NWell
-rules NW.c1 and NW.d1 each take 0.62 um between the rows. Its fingers of
-1.7 um and 0.7 um leave room for the gate pads between the rows.
+LSUP_X1 fits with little to spare. A thick-oxide NMOS finger under the
+thick-oxide PMOS well and a PMOS finger can add up to about 3.0 um, because
+the NWell rules NW.c1 and NW.d1 each take 0.62 um between the rows. The
+pull-down fingers of 2.5 um and the PMOS fingers of 0.5 um take all of it.
+The lower gate pads then sit just above the pull-downs, where only the
+thin-oxide PMOS must clear them, because the upper pads and wires run over
+the thick-oxide devices alone.
 
 Reserved Metal3 tracks
 ----------------------

@@ -14,8 +14,8 @@ SIDES = ["vdd_write_high_v", "vdd_write_low_v"]
 FIGURES = SIDES + ["vdd_write_v"]
 
 
-def simulate(deck, netlist, folder, names):
-    text = spice.standalone(deck.read_text(), "ss", -40, {"vdd": 1.08, "vddh": 3.3}, [netlist])
+def simulate(deck, netlist, folder, names, **params):
+    text = spice.standalone(deck.read_text(), "ss", -40, {"vdd": 1.08, "vddh": 3.3, **params}, [netlist])
     return spice.figures(spice.run(text, folder), names)
 
 
@@ -35,6 +35,14 @@ def test_sweep_agrees_with_slow_ramp(cell_margin, tmp_path):
 
 def test_figure_has_digits_below_a_millivolt(cell_margin):
     assert any(abs(cell_margin[name] * 1e3 - round(cell_margin[name] * 1e3)) > 1e-6 for name in FIGURES)
+
+
+def test_stand_in_switching_at_900_mv(tmp_path):
+    margin = simulate(BENCH, CASES / "lsup_x1_stand_in.spice", tmp_path, FIGURES,
+                      high_share=0.099, low_share=0.099)
+
+    # X switches between two sweep points 0.1 mV apart
+    assert margin["vdd_write_v"] == pytest.approx(0.9, abs=1e-4)
 
 
 # The larger side
@@ -65,6 +73,13 @@ def test_one_side_without_a_figure_fails(tmp_path):
     # without keepers the released node floats, and A held low finds no held wrong state
     with pytest.raises(spice.SimulationError):
         simulate(BENCH, CASES / "lsup_x1_no_keepers.spice", tmp_path, ["vdd_write_v"])
+
+
+@pytest.mark.parametrize("high_share, low_share", [(0.101, 0.099), (0.099, 0.101)])
+def test_wrong_state_just_past_held_fails(tmp_path, high_share, low_share):
+    with pytest.raises(spice.SimulationError):
+        simulate(BENCH, CASES / "lsup_x1_stand_in.spice", tmp_path, ["vdd_write_v"],
+                 high_share=high_share, low_share=low_share)
 
 
 def test_missing_netlist_fails(tmp_path):
