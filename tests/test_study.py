@@ -112,10 +112,8 @@ def test_default_driver_keeps_table_name():
 
 
 @pytest.mark.parametrize("driver", sorted(study.DRIVERS))
-def test_deck_instantiates_driver(tmp_path, driver):
-    study.write_deck(study.LSUP, study.POINTS[0], driver, tmp_path)
-
-    lines = (tmp_path / "bench.cir").read_text().splitlines()
+def test_deck_instantiates_driver(driver):
+    lines = study.transient_deck(study.LSUP, study.POINTS[0], driver).splitlines()
     assert [line for line in lines if line.startswith("XDRIVE")] == \
         [f"XDRIVE a in vdrive 0 {study.DRIVERS[driver]}"]
 

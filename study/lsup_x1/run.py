@@ -10,9 +10,6 @@ With --write it runs the write-margin bench of benches/ at nine points instead.
 import argparse
 import csv
 import math
-import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -35,10 +32,7 @@ TRIAL_WRITE_RESULTS = STUDY / "trials_write.csv"
 WRITE_BENCH = ROOT / "benches" / "lsup_x1_write.sp"
 COMMAND = ".venv/bin/python study/lsup_x1/run.py"
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-PDK = "ihp-sg13g2"
-KIT = PDK_ROOT / PDK
-SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+KIT = spice.kit()
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 KIT_IO = KIT / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
 
@@ -204,27 +198,13 @@ def table_path(base, driver):
     return base.with_name(f"{base.stem}_{driver}{base.suffix}")
 
 
-def write_deck(dut, point, driver, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.raw"):
-        old.unlink()
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    text = Template(DECK.read_text()).substitute(
+def transient_deck(dut, point, driver):
+    return Template(DECK.read_text()).substitute(
         dut=dut.name, point=point.name, corner=point.corner, temp=point.temp,
         driver=DRIVERS[driver],
         vdd=f"{point.vdd:.2f}", vddh=f"{point.vddh:.2f}",
         stdcell=STDCELL, dut_file=dut.netlist, dut_instance=dut.instance,
         latch=dut.latch, latch_n=dut.latch_n)
-    (folder / "bench.cir").write_text(text)
-
-
-def simulate(folder):
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode} in {folder}")
 
 
 def static_na(folder):
@@ -279,8 +259,9 @@ def measure(dut, point, folder):
 
 def run_point(dut, point, driver, tag):
     folder = RUN_DIR / driver / tag / point.name
-    write_deck(dut, point, driver, folder)
-    simulate(folder)
+    for old in folder.glob("*.raw"):
+        old.unlink()
+    spice.run(transient_deck(dut, point, driver), folder, timeout=TIMEOUT_S)
     return measure(dut, point, folder)
 
 
