@@ -353,7 +353,7 @@ the pin-access check and the test die, and each has a row in
        to 0.97 V at the nine plan points, and its mean plus three sigma over
        30 mismatch samples at ss and -40 C to 1.00 V. LSUP_X1 was resized for
        it with taller pull-down fingers and longer loads, and now needs at
-       most 0.9405 V, or 0.9502 V as the mean plus three sigma.
+       most 0.9405 V, or 0.9503 V as the mean plus three sigma.
      - The bench ``benches/lsup_x1_write.sp`` and the spec rows
        ``lsup_x1_vdd_write`` and ``lsup_x1_vdd_write_mismatch``, run by
        ``signoff run`` on the extracted cell. ``tests/test_write_bench.py``
@@ -400,3 +400,47 @@ Found while building the write-margin bench
      - The bench requires both latch nodes within 10% of VDDH of their rails
        at the start of each sweep, and otherwise prints no figure.
      - ``tests/test_write_bench.py``, with a cell that has no keepers.
+
+Review of the write-margin bench
+--------------------------------
+
+The bench and the resized LSUP_X1 were then tried by working concrete cases
+through them with ngspice on the kit's models, on the schematic and on the
+extracted layout, with 30 mismatch samples at the slow and fast corners. The
+runs were not kept in the repository, apart from the cases that became tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The bench took the VDD at which X crossed half of VDDH. A cell with a
+       narrower XPULL_N and an output inverter with a weak NMOS switched X at
+       0.9638 V while its latch flipped only at 0.9787 V, so the bench passed
+       a cell that misses the 0.97 V limit.
+     - medium
+     - Each cell's figure is the later of the crossings by X and by the latch
+       node that the keeper released.
+     - ``tests/test_write_bench.py`` with
+       ``tests/cases/lsup_x1_skewed_output.spice``, and a stand-in whose
+       latch and X switch apart, in both orders.
+   * - W2
+     - The slow ramp of the bench's test started at 0.8 V, above the write
+       figure at ff and 125 C (0.7913 V), where it would report its own start
+       and still agree within 10 mV.
+     - low
+     - The ramp starts at 0.6 V, below every figure of the nine points.
+     - ``tests/cases/lsup_x1_write_ramp.sp``.
+   * - W3
+     - Close to the write figure the latch flips slowly. With a 10 ns half
+       period at ss and -40 C, X reached only part of its swing at the
+       figure and its full swing about 5 mV above it.
+     - low
+     - None in the design. The study states that the figure is a static limit
+       and carries no time, and LSUP_X1 keeps 30 mV to the limit.
+     - ``doc/lsup_x1_study.rst``, section Write margin.

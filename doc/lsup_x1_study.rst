@@ -151,17 +151,21 @@ It must be at most 0.97 V at all nine plan points, and its mean plus three sigma
 
 The bench, benches/lsup_x1_write.sp, holds two cells.
 XHIGH has A at its VDD and XLOW has A at VSS, and a .nodeset starts each in the state opposite to its input.
-A DC sweep of one cell's VDD, from 0.4 V in steps of 0.1 mV, follows that state upwards until it ceases to exist, and X then switches.
-The figure of each cell is the VDD at which X crosses half of VDDH, and vdd_write_v is the larger of the two.
+A DC sweep of one cell's VDD, from 0.4 V in steps of 0.1 mV, follows that state upwards until it ceases to exist, and the latch then flips.
+The figure of each cell is the VDD at which both X and the latch node that the keeper released have crossed half of VDDH, and vdd_write_v is the larger of the two cells' figures.
+X alone is not enough, because an output inverter with a skewed threshold can switch X before the latch flips, as a review case showed (tests/cases/lsup_x1_skewed_output.spice, where X crosses 15 mV early).
+For LSUP_X1 the two crossings lie within 0.1 mV of each other.
 Each cell is swept while the other has no VDD.
 Where a state ceases to exist, ngspice solves the whole circuit afresh, and that also resets the state of any other cell under the same sweep.
 A first version of the bench swept both cells together and so gave the smaller figure for both, which the bench's tests with one pull-down narrowed caught.
 The bench also requires the wrong state to be held at the start of each sweep, with the low latch node within 10% of VDDH from VSS and the high one within 10% of VDDH from VDDH.
 A cell without keepers leaves its released node floating, so it fails that check and gets no figure.
 ngspice notes the fallback to its transient operating point at the sweep point where the state ceases to exist, which is expected there.
+The figure is a static limit and carries no time.
+Close to it the latch flips slowly, so writing it within a given time takes a little more VDD than the figure.
 
-The test in tests/test_write_bench.py runs the bench on the schematic at ss and −40 °C against a transient in which VDD rises by 10 mV per µs from the same wrong states (tests/cases/lsup_x1_write_ramp.sp).
-The sweep gives 0.94043 V and 0.94045 V for XHIGH and XLOW, and the ramp 0.94062 V for both, so they agree within 0.2 mV, and the test holds them to 10 mV.
+The test in tests/test_write_bench.py runs the bench on the schematic at ss and −40 °C against a transient in which VDD rises by 10 mV per µs from 0.6 V, from the same wrong states, and the released latch nodes cross half of VDDH (tests/cases/lsup_x1_write_ramp.sp).
+The sweep gives 0.94045 V for both XHIGH and XLOW, and the ramp 0.94079 V and 0.94064 V, so they agree within 0.4 mV, and the test holds them to 10 mV.
 
 The write figure is set by the ratio of pull-down to load, and by the keepers.
 A keeper forms an inverter with the load opposite it, and a stronger keeper lowers that inverter's threshold, so the pull-down must take its node further down.
@@ -373,7 +377,8 @@ XHIGH and XLOW agree within 0.1 mV at every point, and the worst figure is 0.940
 
 These figures come from ``.venv/bin/python study/lsup_x1/run.py --write``, which runs the bench on the schematic and writes study/lsup_x1/write.csv.
 The spec check of ``signoff run signoff/polsh.toml`` runs the same bench on the extracted layout and gives the same nine figures within 0.1 mV.
-Over its 30 mismatch samples at ss and −40 °C the mean is 0.9417 V and the sigma 2.9 mV, so the mean plus three sigma is 0.9502 V, against the limit of 1.00 V.
+Over its 30 mismatch samples at ss and −40 °C the mean is 0.9417 V and the sigma 2.9 mV, so the mean plus three sigma is 0.9503 V, against the limit of 1.00 V.
+``signoff sim signoff/polsh.toml lsup_x1_write --corner slow --at temp=-40 --at vddh=3.3 --samples 30 --schematic`` draws its samples on the schematic instead, and gives 0.9522 V.
 The kit's LevelUp has no keepers, so the bench finds no held wrong state in it and it has no write figure here.
 
 Margins
@@ -386,7 +391,7 @@ The overshoot above VDDH is at most 0.210 V with sg13g2_inv_1 and 0.211 V with s
 The worst D1 is 1.155 ns with sg13g2_inv_1 and 1.147 ns with sg13g2_inv_8, at ss, 1.08 V, 3.30 V and 125 °C.
 The worst D2 is 1.521 ns with sg13g2_inv_1 and 1.516 ns with sg13g2_inv_8, at ss, 1.08 V, 3.00 V and 125 °C.
 The largest static current is 17 nA from VDD at ff and 125 °C in either input state, and the largest from VDDH is 0.66 nA at ff, 1.32 V, 3.30 V and 125 °C with A low.
-The least VDD that writes the latch is at most 0.9405 V, and at most 0.9502 V as the mean plus three sigma of its mismatch.
+The least VDD that writes the latch is at most 0.9405 V, and at most 0.9503 V as the mean plus three sigma of its mismatch.
 The stress monitor itself was not run in this study, so the overstress figures are still to come from it.
 The switching threshold of A and the current drawn with A held between the rails were not run either.
 

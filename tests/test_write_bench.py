@@ -37,12 +37,23 @@ def test_figure_has_digits_below_a_millivolt(cell_margin):
     assert any(abs(cell_margin[name] * 1e3 - round(cell_margin[name] * 1e3)) > 1e-6 for name in FIGURES)
 
 
-def test_stand_in_switching_at_900_mv(tmp_path):
+@pytest.mark.parametrize("latch_vdd, x_vdd", [(0.90, 0.92), (0.92, 0.90)])
+def test_later_of_latch_and_x_is_taken(tmp_path, latch_vdd, x_vdd):
     margin = simulate(BENCH, CASES / "lsup_x1_stand_in.spice", tmp_path, FIGURES,
-                      high_share=0.099, low_share=0.099)
+                      high_share=0.099, low_share=0.099, latch_vdd=latch_vdd, x_vdd=x_vdd)
 
-    # X switches between two sweep points 0.1 mV apart
-    assert margin["vdd_write_v"] == pytest.approx(0.9, abs=1e-4)
+    # the stand-in switches between two sweep points 0.1 mV apart
+    for name in FIGURES:
+        assert margin[name] == pytest.approx(0.92, abs=1e-4)
+
+
+def test_x_ahead_of_the_latch_does_not_count(tmp_path):
+    margin = simulate(BENCH, CASES / "lsup_x1_skewed_output.spice", tmp_path,
+                      FIGURES + ["high_latch_v", "high_x_v"])
+
+    assert margin["high_x_v"] < margin["high_latch_v"] - 0.005
+    assert margin["vdd_write_high_v"] == pytest.approx(margin["high_latch_v"], abs=1e-6)
+    assert margin["vdd_write_v"] == pytest.approx(margin["high_latch_v"], abs=1e-6)
 
 
 # The larger side
@@ -69,8 +80,8 @@ def test_latch_never_written_fails(tmp_path):
         simulate(BENCH, CASES / "lsup_x1_unwritable.spice", tmp_path, ["vdd_write_v"])
 
 
-def test_one_side_without_a_figure_fails(tmp_path):
-    # without keepers the released node floats, and A held low finds no held wrong state
+def test_latch_without_keepers_fails(tmp_path):
+    # the released node floats, so no wrong state is held
     with pytest.raises(spice.SimulationError):
         simulate(BENCH, CASES / "lsup_x1_no_keepers.spice", tmp_path, ["vdd_write_v"])
 
@@ -79,7 +90,7 @@ def test_one_side_without_a_figure_fails(tmp_path):
 def test_wrong_state_just_past_held_fails(tmp_path, high_share, low_share):
     with pytest.raises(spice.SimulationError):
         simulate(BENCH, CASES / "lsup_x1_stand_in.spice", tmp_path, ["vdd_write_v"],
-                 high_share=high_share, low_share=low_share)
+                 high_share=high_share, low_share=low_share, latch_vdd=0.9, x_vdd=0.9)
 
 
 def test_missing_netlist_fails(tmp_path):
