@@ -281,7 +281,7 @@ def run_write_point(dut, point, tag):
         output = spice.run(deck, RUN_DIR / "write" / tag / point.name, timeout=TIMEOUT_S)
         row.update(spice.figures(output, WRITE_COLUMNS))
     except spice.SimulationError:
-        # a latch that is not written below the sweep's top gives no figure
+        # a latch that holds no wrong state, or is not written below the sweep's top, gives no figure
         row.update({name: math.nan for name in WRITE_COLUMNS})
     row["misses"] = "" if row["vdd_write_v"] <= WRITE_LIMIT_V else "vdd_write_v"
     return row
