@@ -29,6 +29,12 @@ def test_missing_netlist_is_refused(tmp_path):
         spice.standalone(DECK, "tt", 27, {}, [tmp_path / "none.spice"])
 
 
+def test_missing_pdk_root_is_refused(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.run(DECK, tmp_path)
+
+
 def test_figures_are_read():
     output = "vdd_write_high_v    =  9.404281e-01\nvdd_write_v = 9.4045000e-01\nv(x)[0] = 1.0\n"
     assert spice.figures(output, ["vdd_write_v", "vdd_write_high_v"]) == \

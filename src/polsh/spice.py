@@ -24,7 +24,10 @@ class SimulationError(RuntimeError):
 
 
 def kit() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(root) / PDK
 
 
 def header(process: str, temp: float, params: dict, includes) -> list:
@@ -53,7 +56,7 @@ def run(deck: str, folder, timeout: float = 120) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "bench.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(kit().parent), PDK=PDK, OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
                                 capture_output=True, text=True, timeout=timeout)
