@@ -36,8 +36,15 @@ def test_frame_is_6_72_high():
     assert Frame.of_sites("T", 1).height == 6.72
 
 
-def test_vddh_strip_is_on_1_68():
-    assert strip_y("VDDH") == 1.68
+def test_reserved_strips_are_on_the_metal3_grid_at_one_pitch():
+    positions = [strip_y(net) for net in ("VDDH", "VDDF", "V13", "V12", "V23")]
+    assert positions == [0.96, 1.92, 2.88, 3.84, 4.80]
+
+
+def test_flipped_row_keeps_the_strips_on_the_grid():
+    for net in ("VDDH", "VDDF", "V13", "V12", "V23"):
+        flipped = round(6.72 - strip_y(net), 3)
+        assert abs(flipped / 0.48 - round(flipped / 0.48)) < 1e-9
 
 
 def test_net_without_reserved_track_is_refused():

@@ -3,7 +3,7 @@
 import shutil
 from pathlib import Path
 
-from . import lef, schematic, template
+from . import lef, ports, schematic, template
 from .layouts import lsup, tap
 
 FAMILIES = {
@@ -11,31 +11,15 @@ FAMILIES = {
     "LSUP_X1": lsup,
 }
 
-SUPPLY_PORTS = ("VDD", "VDDH", "VDDF", "VSS", "V13", "V12", "V23")
-OUTPUT_PORTS = ("X", "Y", "OUTP", "OUTN", "OUTPB", "OUTNB", "OUTF")
-
-
-def directions(ports) -> dict:
-    result = {}
-    for port in ports:
-        if port in SUPPLY_PORTS:
-            result[port] = "INOUT"
-        elif port in OUTPUT_PORTS:
-            result[port] = "OUTPUT"
-        else:
-            result[port] = "INPUT"
-    return result
-
-
 def build(cell: str, root: Path = Path(".")) -> Path:
     if cell not in FAMILIES:
         raise SystemExit(f"no layout module for {cell}")
     circuit = schematic.read(root / "cells" / f"{cell}.spice", cell)
+    declared = ports.checked(circuit)
     drawing = FAMILIES[cell].draw(circuit)
     drawing.finish()
     gds = drawing.write(root / "build" / "gds" / f"{cell}.gds")
-    macro_class = "CORE WELLTAP" if cell == "TAP" else "CORE"
-    text = lef.cell_abstract(gds, cell, directions(circuit.ports), macro_class)
+    text = lef.cell_abstract(gds, cell, declared, ports.declaration(cell).macro_class)
     lef.write(root / "build" / "lef" / f"{cell}.lef", text)
     return gds
 

@@ -106,6 +106,7 @@ class Placed:
     activ: db.DBox
     gates: list
     contacts: list
+    cell_index: int = -1
 
     @property
     def left(self) -> float:
@@ -122,11 +123,12 @@ def variant(layout: db.Layout, device: Device) -> db.Cell:
     return cell
 
 
-def place(layout: db.Layout, top: db.Cell, device: Device, x: float, y: float) -> Placed:
-    """Places a device with the lower left corner of its Activ at (x, y)."""
+def place(layout: db.Layout, top, device: Device, x: float, y: float) -> Placed:
+    """Places a device with the lower left corner of its Activ at (x, y), or only measures it without a top cell."""
     cell = variant(layout, device)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    shift = db.DTrans(x, y)
+    if top is not None:
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    shift = db.DTrans(db.DVector(x, y))
     layers = layer_map()
     activ = region(layout, cell, layers["Activdrawing"]).bbox().to_dtype(layout.dbu)
     gates = sorted((box.to_dtype(layout.dbu).transformed(shift)
@@ -135,7 +137,7 @@ def place(layout: db.Layout, top: db.Cell, device: Device, x: float, y: float) -
                     for box in boxes(layout, cell, layers["Metal1drawing"])), key=lambda b: b.left)
     if len(gates) != device.fingers or len(metal) != device.fingers + 1:
         raise RuntimeError(f"{device.name}: the PCell drew {len(gates)} gates and {len(metal)} contact strips")
-    return Placed(device, activ.transformed(shift), gates, metal)
+    return Placed(device, activ.transformed(shift), gates, metal, cell.cell_index())
 
 
 def region(layout: db.Layout, cell: db.Cell, pair) -> db.Region:
@@ -148,13 +150,3 @@ def region(layout: db.Layout, cell: db.Cell, pair) -> db.Region:
 def boxes(layout: db.Layout, cell: db.Cell, pair) -> list:
     return [polygon.bbox() for polygon in region(layout, cell, pair).each()]
 
-
-def substrate_tie(layout: db.Layout, top: db.Cell, x: float, y: float) -> db.DBox:
-    """The kit's ptap1 with its Activ's lower left corner at (x, y); returns the Activ."""
-    kit_library()
-    cell = layout.create_cell("ptap1", "SG13_dev", {})
-    if cell is None:
-        raise RuntimeError("the PCell ptap1 gave no layout")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    activ = region(layout, cell, layer_map()["Activdrawing"]).bbox().to_dtype(layout.dbu)
-    return activ.transformed(db.DTrans(x, y))

@@ -22,6 +22,9 @@ PIN_LAYERS = {"Metal1": ("Metal1pin", "Metal1text"),
               "Metal2": ("Metal2pin", "Metal2text"),
               "Metal3": ("Metal3pin", "Metal3text")}
 
+MERGED = ("NWelldrawing", "ThickGateOxdrawing", "pSDdrawing", "Activdrawing", "GatPolydrawing",
+          "Metal1drawing", "Metal2drawing", "Metal3drawing")
+
 # The PCells mark their terminals on these layers, which would read as ports
 PCELL_MARKS = ("Metal1pin", "GatPolypin", "NWellpin")
 
@@ -35,6 +38,10 @@ class Drawing:
         self.top = self.layout.create_cell(frame.name)
         self.layers = devices.layer_map()
         self.ports = []
+
+    def probe(self) -> "Drawing":
+        """An empty drawing of the same frame, for measuring rows before they are placed."""
+        return Drawing(self.frame)
 
     def index(self, name: str) -> int:
         return self.layout.layer(*self.layers[name])
@@ -76,6 +83,18 @@ class Drawing:
 
     def via2(self, x: float, y: float, horizontal: bool = True) -> None:
         self.cut("Via2drawing", 2, 3, x, y, horizontal)
+
+    def jumper(self, points: list, y: float) -> db.DBox:
+        """A horizontal Metal2 bar at height y with a Via1 down at each x."""
+        for x in points:
+            self.via1(x, y, horizontal=False)
+        half = VIA / 2 + 0.01
+        return self.metal(2, min(points) - half, y - half, max(points) + half, y + half)
+
+    def riser(self, x: float, bottom: float, top: float) -> db.DBox:
+        """A vertical Metal2 wire between two Via1 or Via2 landings at x."""
+        half = VIA / 2 + 0.01
+        return self.metal(2, x - half, bottom, x + half, top)
 
     def cut(self, layer: str, lower: int, upper: int, x: float, y: float, horizontal: bool) -> None:
         """One via centred at (x, y), with endcap enclosures along the given direction."""
@@ -130,9 +149,10 @@ class Drawing:
             pin, text = PIN_LAYERS[f"Metal{level}"]
             self.top.shapes(self.index(pin)).insert(shape)
             centre = shape.center()
-            self.top.shapes(self.index(text)).insert(db.DText(net, db.DTrans(centre.x, centre.y)))
-        for level in range(1, 4):
-            index = self.layout.find_layer(*self.layers[f"Metal{level}drawing"])
+            self.top.shapes(self.index(text)).insert(db.DText(net, db.DTrans(db.DVector(centre.x, centre.y))))
+        # The kit's deck checks enclosures per polygon, so a well drawn as two boxes must become one
+        for name in MERGED:
+            index = self.layout.find_layer(*self.layers[name])
             if index is not None:
                 merged = db.Region(self.top.shapes(index)).merged()
                 self.top.shapes(index).clear()

@@ -2,7 +2,8 @@
 
 Each labelled port becomes a PIN that covers all metal of its net on the
 labelled layer, and every other shape on Metal1 to Metal3 goes under OBS.
-The site LEF is written from the template.
+The direction and use of each pin, and whether it abuts, come from the cell's
+declaration in polsh.ports. The site LEF is written from the template.
 """
 
 from pathlib import Path
@@ -13,7 +14,6 @@ from . import template
 from .devices import layer_map
 
 METALS = ("Metal1", "Metal2", "Metal3")
-SUPPLIES = {"VDD": "POWER", "VDDH": "POWER", "VDDF": "POWER", "VSS": "GROUND"}
 
 
 class LefError(ValueError):
@@ -48,7 +48,8 @@ def read_ports(layout: db.Layout, cell: db.Cell) -> list:
     return ports
 
 
-def cell_abstract(gds, cell_name: str, directions: dict, macro_class: str = "CORE") -> str:
+def cell_abstract(gds, cell_name: str, ports: dict, macro_class: str = "CORE") -> str:
+    """LEF of one cell, with ports mapping each port name to its polsh.ports.Port."""
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(cell_name)
@@ -78,11 +79,11 @@ def cell_abstract(gds, cell_name: str, directions: dict, macro_class: str = "COR
         shapes = metal[name].interacting(probe)
         if shapes.is_empty():
             raise LefError(f"{cell_name}: label {net} on {name} is not on {name}")
-        if net not in directions:
+        if net not in ports:
             raise LefError(f"{cell_name}: label {net} is no port of the schematic")
         pins.setdefault(net, []).append((name, shapes))
         covered[name] += shapes
-    missing = sorted(set(directions) - set(pins))
+    missing = sorted(set(ports) - set(pins))
     if missing:
         raise LefError(f"{cell_name}: ports without a label: {' '.join(missing)}")
 
@@ -93,11 +94,11 @@ def cell_abstract(gds, cell_name: str, directions: dict, macro_class: str = "COR
              f"  SIZE {width:.3f} BY {height:.3f} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {template.SITE_NAME} ;"]
-    for net in sorted(pins, key=lambda n: (n in SUPPLIES, n)):
+    for net in sorted(pins, key=lambda n: (ports[n].supply, n)):
         lines.append(f"  PIN {net}")
-        lines.append(f"    DIRECTION {directions[net]} ;")
-        lines.append(f"    USE {SUPPLIES.get(net, 'SIGNAL')} ;")
-        if net in ("VDD", "VSS"):
+        lines.append(f"    DIRECTION {ports[net].direction} ;")
+        lines.append(f"    USE {ports[net].use} ;")
+        if ports[net].rail:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for name, shapes in pins[net]:

@@ -16,10 +16,13 @@ HEIGHT = round(TRACKS * TRACK_PITCH, 3)
 
 RAIL_WIDTH = 0.44
 
-# Reserved Metal3 tracks of an unflipped row, by track number
-RESERVED_TRACKS = {4: "VDDH", 6: "VDDF", 8: "V13", 10: "V12", 12: "V23"}
-RESERVED_PITCH = 2 * TRACK_PITCH
-STRIP_WIDTH = 0.40
+# Reserved Metal3 tracks of an unflipped row, on the platform's 0.48 um Metal3
+# grid. Strips stay under the 0.39 um width at which Metal3 takes 0.24 um
+# spacing, so a wire on the next routing track keeps the usual 0.21 um.
+METAL3_GRID = 0.48
+RESERVED_PITCH = 2 * METAL3_GRID
+RESERVED_NETS = ("VDDH", "VDDF", "V13", "V12", "V23")
+STRIP_WIDTH = 0.32
 
 # Least distance from every cell edge
 NWELL_INSET = 0.90
@@ -46,15 +49,11 @@ class TemplateError(ValueError):
     pass
 
 
-def track_y(track: int) -> float:
-    return round(track * TRACK_PITCH, 3)
-
-
 def strip_y(net: str) -> float:
-    for track, name in RESERVED_TRACKS.items():
-        if name == net:
-            return track_y(track)
-    raise TemplateError(f"{net} has no reserved Metal3 track")
+    """Centre of a net's reserved Metal3 track in an unflipped row."""
+    if net not in RESERVED_NETS:
+        raise TemplateError(f"{net} has no reserved Metal3 track")
+    return round((RESERVED_NETS.index(net) + 1) * RESERVED_PITCH, 3)
 
 
 def sites(width: float) -> int:

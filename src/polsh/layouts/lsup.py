@@ -1,225 +1,264 @@
 """LSUP_X1, the cross-coupled 1.2 V to 3.3 V level shifter.
 
-The two thin-oxide inverters sit at the left in their own VDD well. The
-thick-oxide NMOS stand in one row at the bottom and the thick-oxide PMOS in
-one row under the VDDH bus, and each latch node rises as one Metal1 riser
-from a keeper's drain to the drain of the load above it, since keeper and load
-share one gate. Sources are the even contact strips and drains the odd ones.
-The gate pads and the few horizontal wires run in the gap between the rows.
+The thick-oxide NMOS form one row along the bottom. The two pull-downs share
+their VSS strips, and the keepers and XOUT_N share theirs to the right. The
+thick-oxide PMOS form one row under the VDDH bus, above the keepers, so that
+LATCH_N and X rise straight from an NMOS strip to a PMOS strip. The thin-oxide
+inverters sit at the top left, with the PMOS in their own VDD well and the NMOS
+in the gap that NW.b1 leaves between the two wells.
 """
+
+import math
 
 import klayout.db as db
 
-from ..drawing import Drawing
-from ..template import (Frame, NWELL_INSET, SITE_WIDTH, THICK_OXIDE_INSET, THICK_TIE_WELL_ENCLOSURE,
-                        TIE_WELL_ENCLOSURE, TIE_WIDTH, strip_y)
+from ..drawing import CONT, Drawing
+from ..row import bridge, place_row, reach
+from ..rules import rule
+from ..template import HEIGHT, NWELL_INSET, RAIL_WIDTH, THICK_OXIDE_INSET, TIE_WIDTH, Frame, strip_y
 
-# Rules of the kit's deck that set the floorplan (um)
-THIN_WELL_ENCLOSURE = 0.31      # NW.c, NW.d
-THICK_WELL_ENCLOSURE = 0.62     # NW.c1, NW.d1
-WELL_SPACE = 1.80               # NW.b1
-PSD_TO_TIE = 0.21               # PCell pSD 0.18 past Activ, then pSD.d1
-OXIDE_TO_THIN_ACTIV = 0.27      # TGO.b
-OXIDE_PAST_ACTIV = 0.27         # TGO.a, as the nmosHV PCell draws it
-OXIDE_BELOW_ACTIV = 0.52        # nmosHV PCell: 0.18 poly endcap and TGO.c
+SITES = 28
 
-# Our own floorplan
-THIN_NMOS_BOTTOM = 0.40
-THIN_GAP = 0.30                 # the PMOS' pSD then merge
-POLY_HOP = 0.45                 # from a riser to the poly pad beyond it
-DEVICE_GAP = 0.50
-PAD_CLEARANCE = 0.35
-PMOS_TOP = 5.20
-VDDH_BUS = (5.40, 5.80)
+# Our own wire and poly widths (um). A wire takes a Via1 with its endcaps.
+WIRE = 0.26
+POLY_BAR = 0.30
+THIN_POLY_BAR = 0.15
 PAD = 0.32
-WIRE = 0.20
 
 
 def draw(schematic) -> Drawing:
     device = schematic.device
-    thin = [(device("XINV_N"), device("XINV_P")), (device("XBUF_N"), device("XBUF_P"))]
-    nmos_row = [device(name) for name in ("XPULL", "XKEEP", "XPULL_N", "XKEEP_N", "XOUT_N")]
-    pmos_over = {"XKEEP": device("XLOAD"), "XKEEP_N": device("XLOAD_N"), "XOUT_N": device("XOUT_P")}
-
-    # Horizontal floorplan, from the Activ widths that the PCells draw
-    probe = Drawing(Frame.of_sites("LSUP_X1", 1))
-    width_of = {d.name: probe.place(d, 0, 0).activ.width()
-                for d in [d for pair in thin for d in pair] + nmos_row + list(pmos_over.values())}
-    thin_tie_left = NWELL_INSET + TIE_WELL_ENCLOSURE
-    thin_lefts = [thin_tie_left + TIE_WIDTH + PSD_TO_TIE]
-    thin_lefts.append(thin_lefts[0] + max(width_of[d.name] for d in thin[0]) + THIN_GAP)
-    thin_right = thin_lefts[1] + max(width_of[d.name] for d in thin[1])
-    thin_well_right = thin_lefts[1] + width_of["XBUF_P"] + THIN_WELL_ENCLOSURE
-    # A pull-down taller than the thin NMOS reaches past the bottom of the thin
-    # well, so it must also keep NW.d1 from that well's side
-    x = max(thin_right + OXIDE_TO_THIN_ACTIV + OXIDE_PAST_ACTIV, thin_well_right + THICK_WELL_ENCLOSURE)
-    lefts = {}
-    for nmos in nmos_row:
-        lefts[nmos.name] = x
-        pmos = pmos_over.get(nmos.name)
-        x += max(width_of[nmos.name], width_of[pmos.name] if pmos else 0) + DEVICE_GAP
-    least_pmos_left = thin_well_right + WELL_SPACE + THICK_WELL_ENCLOSURE
-    shift = max(0.0, least_pmos_left - lefts["XKEEP"])
-    lefts = {name: left + shift for name, left in lefts.items()}
-    pmos_right = lefts["XOUT_N"] + width_of["XOUT_P"]
-    tie_left = pmos_right + PSD_TO_TIE
-    thick_well_right = tie_left + TIE_WIDTH + THICK_TIE_WELL_ENCLOSURE
-    sites = int((thick_well_right + NWELL_INSET) / SITE_WIDTH - 1e-9) + 1
-
-    drawing = Drawing(Frame.of_sites("LSUP_X1", sites))
+    drawing = Drawing(Frame.of_sites("LSUP_X1", SITES))
     drawing.outline()
     drawing.rails()
-    height = drawing.frame.height
+    width = drawing.frame.width
 
-    # Devices
-    thick_bottom = THICK_OXIDE_INSET + OXIDE_BELOW_ACTIV
-    (inv_n, inv_p), (buf_n, buf_p) = [
-        (drawing.place(n, left, THIN_NMOS_BOTTOM), drawing.place(p, left, PMOS_TOP - finger_width(p)))
-        for left, (n, p) in zip(thin_lefts, thin)]
-    lower = {d.name: drawing.place(d, lefts[d.name], thick_bottom) for d in nmos_row}
-    upper = {under: drawing.place(p, lefts[under], PMOS_TOP - finger_width(p)) for under, p in pmos_over.items()}
-    thick_pmos = list(upper.values())
+    # Rule values that set the floorplan
+    well_space = rule("NW.b1")
+    thin_enclosure = rule("NW.c")
+    thick_enclosure = rule("NW.c1")
+    thick_space = rule("NW.d1")
+    tie_enclosure = rule("NW.e")
+    thick_tie_enclosure = rule("NW.e1")
+    oxide_past_activ = rule("TGO.a")
+    oxide_to_thin = rule("TGO.b")
+    psd_past_activ = rule("pSD.c")
+    psd_to_tie = rule("pSD.d1")
+    activ_space = rule("Act.b")
+    poly_space = rule("Gat.b")
+    poly_to_activ = rule("Gat.d")
+    metal_space = rule("M1.b")
+    wide_metal_space = rule("M1.e")
+    rail_edge = RAIL_WIDTH / 2
 
-    # The upper wires run over the thick-oxide devices only, so the thin PMOS
-    # need clear only the lower pads, which lets the pull-downs grow taller
-    nmos_top = max([inv_n.activ.top, buf_n.activ.top] + [n.activ.top for n in lower.values()])
-    thin_pmos_bottom = min(inv_p.activ.bottom, buf_p.activ.bottom)
-    thick_pmos_bottom = min(p.activ.bottom for p in thick_pmos)
-    lower_pads = nmos_top + PAD_CLEARANCE
-    upper_pads = thick_pmos_bottom - PAD_CLEARANCE
-    if upper_pads - lower_pads < PAD + 0.18 or thin_pmos_bottom - lower_pads < PAD_CLEARANCE:
-        raise ValueError(f"LSUP_X1: {thick_pmos_bottom - nmos_top:.3f} um between the rows leaves no room for gate pads")
+    # Thin-oxide PMOS and their VDD tie in the VDD well
+    thin_tie_left = NWELL_INSET + tie_enclosure
+    thin_pmos_left = thin_tie_left + TIE_WIDTH + psd_past_activ + psd_to_tie
+    thin_pmos_top = HEIGHT - NWELL_INSET - thin_enclosure
+    thin_pmos = place_row(drawing, [device("XBUF_P"), device("XINV_P")], thin_pmos_left, thin_pmos_top, "top")
+    thin_well = db.DBox(NWELL_INSET, thin_pmos.bottom - thin_enclosure, thin_pmos.right + thin_enclosure,
+                        thin_pmos.top + thin_enclosure)
+    drawing.box("NWelldrawing", thin_well.left, thin_well.bottom, thin_well.right, thin_well.top)
+    thin_tie = drawing.well_tie(thin_tie_left, thin_pmos.bottom, thin_tie_left + TIE_WIDTH, thin_pmos.top)
 
-    # Wells, implant and thick oxide
-    drawing.box("NWelldrawing", NWELL_INSET, thin_pmos_bottom - THIN_WELL_ENCLOSURE,
-                thin_well_right, PMOS_TOP + THIN_WELL_ENCLOSURE)
-    well_bottom = thick_pmos_bottom - THICK_WELL_ENCLOSURE
-    if well_bottom < max(n.activ.top for n in lower.values()) + THICK_WELL_ENCLOSURE - 1e-6:
-        raise ValueError("LSUP_X1: the thick-oxide PMOS and NMOS are too wide for the cell height")
-    well_left = lefts["XKEEP"] - THICK_WELL_ENCLOSURE
-    drawing.box("NWelldrawing", well_left, well_bottom, thick_well_right, PMOS_TOP + THICK_WELL_ENCLOSURE)
-    drawing.box("pSDdrawing", lefts["XKEEP"] - 0.18, thick_pmos_bottom - 0.40, pmos_right + 0.18, PMOS_TOP + 0.40)
-    oxide_left = lefts["XPULL"] - OXIDE_PAST_ACTIV
-    drawing.box("ThickGateOxdrawing", oxide_left, thick_bottom - OXIDE_BELOW_ACTIV, thick_well_right, well_bottom)
-    drawing.box("ThickGateOxdrawing", well_left, well_bottom, thick_well_right, PMOS_TOP + THICK_WELL_ENCLOSURE)
+    # Thin-oxide NMOS between the wells, level with the middle of the thin PMOS
+    probe = place_row(drawing.probe(), [device("XBUF_N"), device("XINV_N")], 0, 0)
+    thin_nmos_bottom = (thin_pmos.bottom + thin_pmos.top - probe.top) / 2 - thin_enclosure
+    thin_nmos = place_row(drawing, [device("XBUF_N"), device("XINV_N")], thin_well.right + thin_enclosure,
+                          thin_nmos_bottom)
 
-    # Well ties
-    thin_tie = drawing.well_tie(thin_tie_left, inv_p.activ.bottom, thin_tie_left + TIE_WIDTH, inv_p.activ.top)
-    drawing.metal(1, thin_tie.left, thin_tie.bottom, thin_tie.right, height)
-    thick_tie = drawing.well_tie(tie_left, thick_pmos_bottom, tie_left + TIE_WIDTH, PMOS_TOP)
+    # Pull-downs, placed so that their middle VSS strip lies under the thin NMOS one
+    scratch = drawing.probe()
+    probe = place_row(scratch, [device("XPULL_N"), device("XPULL")], 0, 0)
+    oxide_below = reach(scratch, probe.placed[0], "ThickGateOxdrawing").bottom
+    pull_left = thin_nmos.net("VSS")[0].x - probe.net("VSS")[1].x
+    pull_bottom = THICK_OXIDE_INSET + oxide_below
+    pulls = place_row(drawing, [device("XPULL_N"), device("XPULL")], pull_left, pull_bottom)
+    if thin_nmos.bottom < pulls.top + oxide_below + oxide_to_thin - 1e-6:
+        raise ValueError("LSUP_X1: the thin NMOS come within TGO.b of the thick oxide")
 
-    # Sources to the rails, thick PMOS sources to the VDDH bus and its strip
-    for nmos in [inv_n, buf_n] + list(lower.values()):
-        for strip in nmos.contacts[0::2]:
-            drawing.metal(1, strip.left, 0, strip.right, strip.top)
-    for strip in inv_p.contacts[0::2] + buf_p.contacts[0::2]:
-        drawing.metal(1, strip.left, strip.bottom, strip.right, height)
-    bus = drawing.metal(1, min(p.left for p in thick_pmos), VDDH_BUS[0], thick_tie.right, VDDH_BUS[1])
-    for pmos in thick_pmos:
-        for strip in pmos.contacts[0::2]:
-            drawing.metal(1, strip.left, strip.bottom, strip.right, bus.top)
-    drawing.metal(1, thick_tie.left, thick_tie.bottom, thick_tie.right, bus.top)
+    # Thick-oxide PMOS under the VDDH bus, beyond the VDD well by NW.b1 and clear of the thin NMOS
+    pmos_left = max(thin_well.right + well_space, thin_nmos.right + thin_enclosure) + thick_enclosure
+    pmos_top = HEIGHT - NWELL_INSET - thick_enclosure
+    pmos = place_row(drawing, [device("XLOAD"), device("XOUT_P"), device("XLOAD_N")], pmos_left, pmos_top, "top")
+    thick_well = db.DBox(pmos.left - thick_enclosure, pmos.bottom - thick_enclosure,
+                         pmos.right + thick_enclosure, pmos.top + thick_enclosure)
+    if thick_well.bottom < pulls.top + thick_space - 1e-6:
+        raise ValueError("LSUP_X1: the VDDH well comes within NW.d1 of the pull-downs")
+
+    # Keepers and XOUT_N under the PMOS, so that X and LATCH_N line up with the PMOS strips
+    probe = place_row(drawing.probe(), [device("XKEEP"), device("XOUT_N"), device("XKEEP_N")], 0, 0)
+    block_left = pmos.net("LATCH_N")[0].x - probe.net("LATCH_N")[0].x
+    if block_left < pulls.right + activ_space - 1e-6:
+        raise ValueError("LSUP_X1: the keepers overlap the pull-downs")
+    block = place_row(drawing, [device("XKEEP"), device("XOUT_N"), device("XKEEP_N")], block_left, pull_bottom)
+    bridge(drawing, pulls.net("LATCH")[-1].box, block.net("LATCH")[0].box)
+
+    # The VDDH tie sits below the last VDDH strip, between the gate comb and the LATCH gates, where the
+    # well may reach down because only the short keepers lie beneath
+    comb_right = pmos.gates("XOUT_P")[-1].right
+    latch_gate_left = max(pmos.device("XLOAD_N").gates[0].left, block.device("XKEEP_N").gates[0].left)
+    tie_left = comb_right + poly_to_activ
+    if latch_gate_left - poly_to_activ - tie_left < TIE_WIDTH - 1e-6:
+        raise ValueError("LSUP_X1: no room for the VDDH tie between the gate comb and the LATCH gates")
+    tie_top = pmos.bottom - reach(drawing, pmos.placed[0], "pSDdrawing").bottom - psd_to_tie
+    grid = rule("grid")
+    tie_height = math.ceil(rule("Act.d") / TIE_WIDTH / grid - 1e-6) * grid
+    tie_activ = db.DBox(tie_left, tie_top - tie_height, tie_left + TIE_WIDTH, tie_top)
+    vddh_tie = drawing.well_tie(tie_activ.left, tie_activ.bottom, tie_activ.right, tie_activ.top)
+    pocket = db.DBox(tie_activ.left - thick_tie_enclosure, tie_activ.bottom - thick_tie_enclosure,
+                     tie_activ.right + thick_tie_enclosure, thick_well.bottom)
+    if pocket.bottom < block.top + thick_space - 1e-6:
+        raise ValueError("LSUP_X1: the well around the VDDH tie comes within NW.d1 of the keepers")
+    for box in (thick_well, pocket):
+        drawing.box("NWelldrawing", box.left, box.bottom, box.right, box.top)
+        drawing.box("ThickGateOxdrawing", box.left, box.bottom, box.right, box.top)
+
+    # One thick oxide over the NMOS, joined to the PMOS one
+    oxide_left = pulls.left - oxide_past_activ
+    oxide_right = block.right + oxide_past_activ
+    drawing.box("ThickGateOxdrawing", oxide_left, pull_bottom - oxide_below, oxide_right, pulls.top + oxide_below)
+    drawing.box("ThickGateOxdrawing", max(oxide_left, thick_well.left), pulls.top + oxide_below,
+                min(oxide_right, thick_well.right), thick_well.bottom)
+
+    # Supplies. VDDH comes down from its bus to the Metal3 strip beyond the keepers.
+    for strip in thin_nmos.net("VSS"):
+        drawing.metal(1, strip.box.left, pulls.top, strip.box.right, strip.box.top)
+    for strip in pulls.net("VSS") + block.net("VSS"):
+        drawing.metal(1, strip.box.left, 0, strip.box.right, strip.box.top)
+    for strip in thin_pmos.net("VDD"):
+        drawing.metal(1, strip.box.left, strip.box.bottom, strip.box.right, HEIGHT)
+    drawing.metal(1, thin_tie.left, thin_tie.bottom, thin_tie.right, HEIGHT)
+    feed_x = width - NWELL_INSET
+    bus_bottom = pmos.top + metal_space
+    bus = drawing.metal(1, pmos.left, bus_bottom, feed_x + WIRE / 2, bus_bottom + WIRE)
+    for strip in pmos.net("VDDH"):
+        drawing.metal(1, strip.box.left, strip.box.bottom, strip.box.right, bus.top)
+    tie_strip = pmos.net("VDDH")[-1].box
+    drawing.metal(1, tie_strip.left, vddh_tie.bottom, tie_strip.right, tie_strip.bottom)
     drawing.strip("VDDH")
-    feed_x = (thick_tie.left + thick_tie.right) / 2
     bus_y = (bus.bottom + bus.top) / 2
     drawing.via1(feed_x, bus_y, horizontal=False)
     drawing.via2(feed_x, strip_y("VDDH"), horizontal=False)
-    drawing.metal(2, feed_x - 0.105, strip_y("VDDH"), feed_x + 0.105, bus_y)
+    drawing.riser(feed_x, strip_y("VDDH"), bus_y)
 
-    # Risers: each latch node and X from the NMOS drain to the PMOS drain above
-    risers = {}
-    for under, pmos in upper.items():
-        low, high = lower[under].contacts[1], pmos.contacts[1]
-        risers[under] = drawing.metal(1, low.left, low.bottom, low.right, high.top)
-    inverter_riser, buffer_riser = [
-        drawing.metal(1, n.contacts[1].left, n.contacts[1].bottom, n.contacts[1].right, p.contacts[1].top)
-        for n, p in ((inv_n, inv_p), (buf_n, buf_p))]
-    latch, latch_n, x_out = risers["XKEEP"], risers["XKEEP_N"], risers["XOUT_N"]
+    # Pull-down gates: a poly bar over each device, contacted where the thin drains drop onto it
+    pad_y = pulls.top + rule("Cnt.e") + CONT / 2
+    pad_top = pad_y + poly_pad_half()
+    for name in ("XPULL_N", "XPULL"):
+        gates = pulls.gates(name)
+        drawing.box("GatPolydrawing", gates[0].left, pulls.top + poly_to_activ, gates[-1].right, pad_top)
+    a_buf_pads = [pad_on_poly(drawing, centre(gate), pad_y) for gate in pulls.gates("XPULL_N")[0::2]]
+    a_n_pad = pad_on_poly(drawing, centre(pulls.gates("XPULL")[0]), pad_y)
 
-    # Drains away from the risers, joined to them over Metal2 at mid-height
-    join_drains(drawing, [lower["XPULL"]], latch)
-    join_drains(drawing, [lower["XPULL_N"]], latch_n)
-    join_drains(drawing, [upper["XOUT_N"]], x_out)
+    # A_BUF: both buffer drains down to the XPULL_N bar
+    drop(drawing, thin_pmos.net("A_BUF")[0].box, a_buf_pads[0])
+    drop(drawing, thin_nmos.net("A_BUF")[0].box, a_buf_pads[-1])
 
-    # Gate pads
-    input_pad = gate_pad(drawing, inv_n.gates + inv_p.gates, lower_pads, inv_n.contacts[0])
-    buffer_pad = gate_pad(drawing, buf_n.gates + buf_p.gates, lower_pads, buf_n.contacts[0])
-    hop_x = (buffer_riser.left + buffer_riser.right) / 2 + POLY_HOP
-    hop_pad = poly_pad(drawing, hop_x, lower_pads, buffer_pad)
-    pull_latch = gate_pad(drawing, lower["XPULL"].gates, lower_pads)
-    pull_latch_n = gate_pad(drawing, lower["XPULL_N"].gates, lower_pads)
-    load_latch = gate_pad(drawing, lower["XKEEP"].gates + upper["XKEEP"].gates, upper_pads)
-    load_latch_n = gate_pad(drawing, lower["XKEEP_N"].gates + upper["XKEEP_N"].gates, upper_pads)
-    output = gate_pad(drawing, lower["XOUT_N"].gates + upper["XOUT_N"].gates, upper_pads)
+    # A_N: the inverter drains, joined over Metal2, down to the XPULL bar. The buffer gates are joined
+    # in poly below the thin rows, and the NMOS one is contacted above its row onto the jumper.
+    inverter_p, inverter_n = thin_pmos.net("A_N")[0], thin_nmos.net("A_N")[0]
+    drop(drawing, inverter_n.box, a_n_pad)
+    jumper_y = (thin_nmos.bottom + thin_nmos.top) / 2
+    drawing.jumper([inverter_p.x, inverter_n.x], jumper_y)
+    buffer_gates = [thin_pmos.device("XBUF_P").gates[0], thin_nmos.device("XBUF_N").gates[0]]
+    thin_bar_bottom = pad_top + poly_space
+    thin_bar_top = thin_bar_bottom + THIN_POLY_BAR
+    if thin_bar_top + poly_space > thin_pmos.device("XINV_P").gates[0].bottom + 1e-6:
+        raise ValueError("LSUP_X1: no room for the buffer's gate bar under the thin PMOS")
+    for gate in buffer_gates:
+        drawing.box("GatPolydrawing", gate.left, thin_bar_bottom, gate.right, gate.bottom)
+    drawing.box("GatPolydrawing", buffer_gates[0].left, thin_bar_bottom, buffer_gates[1].right, thin_bar_top)
+    buffer_x = centre(buffer_gates[1])
+    buffer_y = thin_nmos.top + metal_space + PAD / 2
+    drawing.box("GatPolydrawing", buffer_gates[1].left, buffer_gates[1].top, buffer_gates[1].right, buffer_y)
+    pad_on_poly(drawing, buffer_x, buffer_y)
+    drawing.via1(buffer_x, buffer_y, horizontal=False)
+    drawing.riser(buffer_x, jumper_y, buffer_y)
 
-    # A: a pin bar out to the left of the input gate
-    input_pin = drawing.metal(1, NWELL_INSET, input_pad.bottom, input_pad.right, input_pad.top)
+    # A: the inverter gates joined in poly above the rows, under a pin kept M1.e from the VDD rail
+    input_y = HEIGHT - rail_edge - wide_metal_space - WIRE / 2
+    inverter_gates = [thin_pmos.device("XINV_P").gates[0], thin_nmos.device("XINV_N").gates[0]]
+    for gate in inverter_gates:
+        drawing.box("GatPolydrawing", gate.left, gate.top, gate.right, input_y + poly_pad_half())
+    drawing.box("GatPolydrawing", inverter_gates[0].left, input_y - poly_pad_half(), inverter_gates[1].right,
+                input_y + poly_pad_half())
+    pad_on_poly(drawing, (inverter_gates[0].left + inverter_gates[1].right) / 2, input_y)
+    input_pin = drawing.metal(1, thin_pmos.net("VDD")[0].box.right + metal_space, input_y - WIRE / 2,
+                              thin_nmos.right, input_y + WIRE / 2)
 
-    # A_N: inverter drain to the buffer's gate, under the buffer's drain in poly, on to the LATCH pull-down
-    drawing.metal(1, inverter_riser.left, lower_pads - WIRE / 2, buffer_pad.right, lower_pads + WIRE / 2)
-    drawing.metal(1, hop_pad.left, lower_pads - WIRE / 2, pad_x(pull_latch) + 0.1, lower_pads + WIRE / 2)
+    # LATCH: the XPULL drains joined over the pull-downs, the load's drain down onto them, and a
+    # Metal2 jumper over X to the gates of XKEEP_N and XLOAD_N
+    latch_strips = pulls.net("LATCH")
+    latch_bar = drawing.metal(1, latch_strips[0].box.left, pulls.top + metal_space, latch_strips[-1].box.right,
+                              pulls.top + metal_space + WIRE)
+    for strip in latch_strips:
+        drawing.metal(1, strip.box.left, strip.box.top, strip.box.right, latch_bar.top)
+    load = pmos.net("LATCH")[0]
+    drawing.metal(1, load.box.left, latch_bar.bottom, load.box.right, load.box.bottom)
+    latch_gates = [block.device("XKEEP_N").gates[0], pmos.device("XLOAD_N").gates[0]]
+    column = db.DBox(max(g.left for g in latch_gates), latch_gates[0].top, min(g.right for g in latch_gates),
+                     latch_gates[1].bottom)
+    drawing.box("GatPolydrawing", column.left, column.bottom, column.right, column.top)
+    latch_y = (latch_bar.bottom + latch_bar.top) / 2
+    pad_on_poly(drawing, centre(column), latch_y)
+    drawing.jumper([latch_strips[-1].x, centre(column)], latch_y)
 
-    # A_BUF: buffer drain to the LATCH_N pull-down, over Metal2
-    buffer_x = (buffer_riser.left + buffer_riser.right) / 2
-    drawing.via1(buffer_x, lower_pads, horizontal=False)
-    drawing.via1(pad_x(pull_latch_n), lower_pads)
-    drawing.metal(2, buffer_x - 0.105, lower_pads - 0.105, pad_x(pull_latch_n) + 0.145, lower_pads + 0.105)
+    # LATCH_N: riser from the keeper to the load, the XPULL_N drains over Metal2, and the comb of its gates
+    keeper_n, load_n = block.net("LATCH_N")[0], pmos.net("LATCH_N")[0]
+    riser = drawing.metal(1, keeper_n.box.left, keeper_n.box.bottom, keeper_n.box.right, load_n.box.bottom)
+    comb_n = block.gates("XKEEP", "XOUT_N")
+    comb_p = pmos.gates("XLOAD", "XOUT_P")
+    nmos_bar_bottom = block.top + poly_to_activ
+    pmos_bar_top = pmos.bottom - poly_to_activ
+    drawing.box("GatPolydrawing", comb_n[0].left, nmos_bar_bottom, comb_n[-1].right, nmos_bar_bottom + POLY_BAR)
+    drawing.box("GatPolydrawing", comb_p[0].left, pmos_bar_top - POLY_BAR, comb_p[-1].right, pmos_bar_top)
+    spine = comb_n[1]
+    drawing.box("GatPolydrawing", spine.left, nmos_bar_bottom, spine.right, pmos_bar_top)
+    jumper_y = (pulls.bottom + pulls.top) / 2
+    pad_on_poly(drawing, centre(spine), jumper_y)
+    drawing.jumper([s.x for s in pulls.net("LATCH_N")] + [centre(spine), centre(riser)], jumper_y)
 
-    # LATCH: its riser to the gate of XLOAD_N and XKEEP_N
-    drawing.metal(1, latch.left, upper_pads - WIRE / 2, pad_x(load_latch_n) + 0.1, upper_pads + WIRE / 2)
+    # X: the keeper row's drain up to both PMOS drains, and the pin below the keepers kept M1.e from VSS
+    output_n = block.net("X")[0]
+    outputs_p = pmos.net("X")
+    x_bar_top = pmos.bottom - metal_space
+    drawing.metal(1, outputs_p[0].box.left, x_bar_top - WIRE, outputs_p[-1].box.right, x_bar_top)
+    for strip in outputs_p:
+        drawing.metal(1, strip.box.left, x_bar_top - WIRE, strip.box.right, strip.box.bottom)
+    output_y = rail_edge + wide_metal_space + WIRE / 2
+    drawing.metal(1, output_n.box.left, output_y, output_n.box.right, x_bar_top)
+    grounds = [s.box for s in block.net("VSS")]
+    output_pin = drawing.metal(1, grounds[0].right + metal_space, output_y - WIRE / 2,
+                               grounds[-1].left - metal_space, output_y + WIRE / 2)
 
-    # LATCH_N: its riser to the output inverter, and over Metal2 to the gate of XLOAD and XKEEP
-    drawing.metal(1, latch_n.left, upper_pads - WIRE / 2, pad_x(output) + 0.1, upper_pads + WIRE / 2)
-    jumper_x = (latch_n.left + latch_n.right) / 2
-    drawing.via1(pad_x(load_latch), upper_pads)
-    drawing.via1(jumper_x, upper_pads)
-    drawing.metal(2, pad_x(load_latch) - 0.145, upper_pads - 0.105, jumper_x + 0.145, upper_pads + 0.105)
-
-    # Ports
     drawing.port("A", 1, input_pin)
-    drawing.port("X", 1, x_out)
+    drawing.port("X", 1, output_pin)
     return drawing
 
 
-def finger_width(device) -> float:
-    return device.width / device.fingers
+def centre(box: db.DBox) -> float:
+    return (box.left + box.right) / 2
 
 
-def pad_x(pad: db.DBox) -> float:
-    return (pad.left + pad.right) / 2
+def poly_pad_half() -> float:
+    """Half the side of a poly pad that encloses a contact by Cnt.d."""
+    return CONT / 2 + rule("Cnt.d")
 
 
-def join_drains(drawing: Drawing, placed: list, riser: db.DBox) -> None:
-    """Joins every drain strip of the devices to a riser with a Metal2 bar at their mid-height."""
-    first = placed[0]
-    y = (first.activ.bottom + first.activ.top) / 2
-    points = [(riser.left + riser.right) / 2]
-    for device in placed:
-        for strip in device.contacts[1::2]:
-            if strip.right < riser.left or strip.left > riser.right:
-                points.append((strip.left + strip.right) / 2)
-    for x in points:
-        drawing.via1(x, y, horizontal=False)
-    drawing.metal(2, min(points) - 0.105, y - 0.105, max(points) + 0.105, y + 0.105)
-
-
-def poly_pad(drawing: Drawing, x: float, y: float, start: db.DBox) -> db.DBox:
-    """A contacted poly pad at (x, y), joined in poly from a gate pad at the same height."""
-    half = 0.15
-    drawing.box("GatPolydrawing", pad_x(start), y - half, x + half, y + half)
+def pad_on_poly(drawing: Drawing, x: float, y: float) -> db.DBox:
+    """A contact on poly with its poly and Metal1 pads."""
+    half = poly_pad_half()
+    drawing.box("GatPolydrawing", x - half, y - half, x + half, y + half)
     drawing.contact(x, y)
-    return drawing.metal(1, x - 0.15, y - PAD / 2, x + 0.15, y + PAD / 2)
+    return drawing.metal(1, x - half, y - PAD / 2, x + half, y + PAD / 2)
 
 
-def gate_pad(drawing: Drawing, gates: list, y: float, over=None) -> db.DBox:
-    """Joins gates with a poly bar at height y and contacts it over the first gate or a given strip."""
-    half = 0.15
-    left = min(g.left for g in gates)
-    right = max(g.right for g in gates)
-    for gate in gates:
-        drawing.box("GatPolydrawing", gate.left, min(gate.bottom, y - half), gate.right, max(gate.top, y + half))
-    first = min(gates, key=lambda g: g.left)
-    centre = (first.left + first.right) / 2 if over is None else (over.left + over.right) / 2
-    drawing.box("GatPolydrawing", min(left, centre - half), y - half, max(right, centre + half), y + half)
-    drawing.contact(centre, y)
-    return drawing.metal(1, centre - 0.15, y - PAD / 2, centre + 0.15, y + PAD / 2)
+def drop(drawing: Drawing, strip: db.DBox, pad: db.DBox) -> None:
+    """Metal1 from a drain strip down to a pad, with a jog where they do not line up."""
+    x = centre(pad)
+    half = rule("M1.a") / 2
+    if strip.right < x - half or strip.left > x + half:
+        drawing.metal(1, min(strip.left, x - half), pad.top - WIRE, max(strip.right, x + half), pad.top)
+    drawing.metal(1, strip.left, pad.top - WIRE, strip.right, strip.top)
+    drawing.metal(1, x - half, pad.bottom, x + half, pad.top)

@@ -1,6 +1,6 @@
 # POLSH
 
-POLSH is a library of level-shifter and isolation cells for the IHP SG13G2 process. Every cell is generated from source. A hand-written SPICE schematic in `cells/` gives the devices and their sizes, a Python layout module in `src/polsh/layouts/` places the kit's SG13_dev PCells on our row template and wires them, and the package writes the LEF abstract from the finished layout. The kit's DRC and LVS and the rest of the sign-off are judged by `signoff`.
+POLSH is a library of level-shifter and isolation cells for the IHP SG13G2 process. Every cell is generated from source. A hand-written SPICE schematic in `cells/` gives the devices and their sizes, a Python layout module in `src/polsh/layouts/` places the kit's SG13_dev PCells on our row template and wires them, and the package writes the LEF abstract from the finished layout. The direction and use of each port, and the cell's LEF class, are declared once in `src/polsh/ports.py`, and a new cell must have its entry there before it can be built. The kit's DRC and LVS and the rest of the sign-off are judged by `signoff`.
 
 The cells built so far are listed below. The plan's other cells, views and benches are rows of `signoff/pending`.
 
