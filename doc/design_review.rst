@@ -444,3 +444,58 @@ runs were not kept in the repository, apart from the cases that became tests.
      - None in the design. The study states that the figure is a static limit
        and carries no time, and LSUP_X1 keeps 30 mV to the limit.
      - ``doc/lsup_x1_study.rst``, section Write margin.
+
+Review of the first landing, continued
+--------------------------------------
+
+These rows take up the findings of the first landing that the compact layout
+settles. The pin-access check of DR13 comes next and has its row in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR12
+     - LSUP_X1 was 43 sites (138.7 um2), 1.46 times the kit's LevelUp
+       (95.2 um2). Every device had its own diffusion, the VDDH well was
+       12 um wide for 5.3 um of PMOS Activ, and the layout code placed 32
+       shapes at fixed coordinates.
+     - high
+     - ``polsh.row.place_row`` places the kit's PCells so that neighbours
+       with equal end strips share them, and joins other strips of one net in
+       Metal1. LSUP_X1 is redrawn with it at 28 sites (90.3 um2), with the
+       pull-downs sharing their VSS strips, the keepers and XOUT_N in one
+       diffusion under the six thick PMOS fingers of the other, and the VDDH
+       tie in a pocket of the well under the PMOS row. Rule values are read by
+       name from the table of the kit's KLayout deck.
+     - The ``[[goal]]`` on ``LSUP_X1.area_um2`` (at most 90.32 um2) and the
+       drc, lvs and abutment checks of ``signoff run``. ``tests/test_row.py``
+       covers sharing, diffusion breaks, bridges and orientation, and
+       ``tests/test_rules.py`` the rule table.
+   * - DR14
+     - The reserved Metal3 tracks sat at 1.68 to 5.04 um with 0.84 um pitch
+       and 0.40 um strips, off the platform's 0.48 um Metal3 grid, and a
+       strip of 0.39 um or more takes 0.24 um spacing, so the straps took 9
+       of a row's 14 Metal3 routing tracks.
+     - medium
+     - The five tracks are at 0.96, 1.92, 2.88, 3.84 and 4.80 um in an
+       unflipped row, 0.96 um apart and 0.32 um wide, and mirror onto the
+       same grid in a flipped row. LSUP_X1 draws its VDDH pin there.
+     - ``tests/test_template.py`` holds the positions and their flipped
+       images to the grid. The routed block, which reports the Metal3 tracks
+       that the straps leave free, is not built yet.
+   * - DR17
+     - Sizing, a write bench, a row routine, a full re-layout, a pin-access
+       harness, rules by name and a clean-up made one work item far over three
+       hours.
+     - medium
+     - The work was split in order. Write margin and dependencies landed
+       first, then the compact layout on the new Metal3 tracks, and pin access
+       follows on its own.
+     - The order of the work items themselves.

@@ -376,10 +376,19 @@ XHIGH and XLOW agree within 0.1 mV at every point, and the worst figure is 0.940
    ff, 125, 0.7913, 0.7913, 0.7913
 
 These figures come from ``.venv/bin/python study/lsup_x1/run.py --write``, which runs the bench on the schematic and writes study/lsup_x1/write.csv.
-The spec check of ``signoff run signoff/polsh.toml`` runs the same bench on the extracted layout and gives the same nine figures within 0.1 mV.
-Over its 30 mismatch samples at ss and −40 °C the mean is 0.9417 V and the sigma 2.9 mV, so the mean plus three sigma is 0.9503 V, against the limit of 1.00 V.
+The spec check of ``signoff run signoff/polsh.toml`` runs the same bench on the extraction of the 28-site layout and gives the same nine figures within 0.1 mV.
+Over its 30 mismatch samples at ss and −40 °C the mean is 0.9424 V and the sigma 3.2 mV, so the mean plus three sigma is 0.9520 V, against the limit of 1.00 V.
+On the extraction of the earlier 45-site layout the same run gave 0.9503 V.
 ``signoff sim signoff/polsh.toml lsup_x1_write --corner slow --at temp=-40 --at vddh=3.3 --samples 30 --schematic`` draws its samples on the schematic instead, and gives 0.9522 V.
 The kit's LevelUp has no keepers, so the bench finds no held wrong state in it and it has no write figure here.
+
+Figures after the compact layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 28-site layout keeps the schematic as it was, so the study's figures stand.
+We ran ``.venv/bin/python study/lsup_x1/run.py``, ``.venv/bin/python study/lsup_x1/run.py --driver inv_8`` and ``.venv/bin/python study/lsup_x1/run.py --write`` again after the redraw, and results.csv, results_inv_8.csv and write.csv came out unchanged.
+On the extraction, the nominal write figures are unchanged within 0.1 mV, and the mean plus three sigma moved from 0.9503 V to 0.9520 V, as given above.
+No figure moved past a limit.
 
 Margins
 -------
@@ -391,7 +400,7 @@ The overshoot above VDDH is at most 0.210 V with sg13g2_inv_1 and 0.211 V with s
 The worst D1 is 1.155 ns with sg13g2_inv_1 and 1.147 ns with sg13g2_inv_8, at ss, 1.08 V, 3.30 V and 125 °C.
 The worst D2 is 1.521 ns with sg13g2_inv_1 and 1.516 ns with sg13g2_inv_8, at ss, 1.08 V, 3.00 V and 125 °C.
 The largest static current is 17 nA from VDD at ff and 125 °C in either input state, and the largest from VDDH is 0.66 nA at ff, 1.32 V, 3.30 V and 125 °C with A low.
-The least VDD that writes the latch is at most 0.9405 V, and at most 0.9503 V as the mean plus three sigma of its mismatch.
+The least VDD that writes the latch is at most 0.9405 V, and at most 0.9520 V as the mean plus three sigma of its mismatch.
 The stress monitor itself was not run in this study, so the overstress figures are still to come from it.
 The switching threshold of A and the current drawn with A held between the rails were not run either.
 

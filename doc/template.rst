@@ -20,48 +20,101 @@ A cell that does not use VDD still carries its rail, and the rail is a port of
 the schematic with nothing attached.
 
 TAP and LSUP_X1 both fit the 16-track height, so the height was not grown.
-LSUP_X1 fits with little to spare. A thick-oxide NMOS finger under the
-thick-oxide PMOS well and a PMOS finger can add up to about 3.0 um, because
-the NWell rules NW.c1 and NW.d1 each take 0.62 um between the rows. The
-pull-down fingers of 2.5 um and the PMOS fingers of 0.5 um take all of it.
-The lower gate pads then sit just above the pull-downs, where only the
-thin-oxide PMOS must clear them, because the upper pads and wires run over
-the thick-oxide devices alone.
+LSUP_X1 fits with little to spare. Its pull-downs of 2.5 um fingers sit at the
+bottom, and the thick-oxide PMOS and the VDD well above them must keep NW.d1
+(0.62 um) from their Activ, which leaves the pull-downs 0.01 um to spare.
 
 Reserved Metal3 tracks
 ----------------------
 
 Five Metal3 tracks carry the supplies and biases that are not on the rails.
-They are one reserved pitch (0.84 um) apart, and the order is the one of an
-unflipped row.
+They lie at one pitch of 0.96 um, which is two pitches of the 0.48 um Metal3
+grid that the ihp-sg13g2 platform's track script sets, and the order is the one
+of an unflipped row.
 
 .. list-table::
    :header-rows: 1
 
-   * - track
-     - y (um)
+   * - y (um)
      - net
-   * - 4
-     - 1.68
+   * - 0.96
      - VDDH
-   * - 6
-     - 2.52
+   * - 1.92
      - VDDF
-   * - 8
-     - 3.36
+   * - 2.88
      - V13
-   * - 10
-     - 4.20
+   * - 3.84
      - V12
-   * - 12
-     - 5.04
+   * - 4.80
      - V23
 
 A cell that uses one of these nets draws its pin as a full-width Metal3 strip
-0.40 um wide, centred on the net's track, and no cell draws other Metal3 on a
-reserved track. In a flipped row the order is mirrored, so that track 4 then
-carries V23. The block's power script follows both orders. Protection biases
-are never put on the VDD or VSS rails.
+0.32 um wide, centred on the net's track, and no cell draws other Metal3 on a
+reserved track. The strips stay under 0.39 um, the width from which Metal3
+takes 0.24 um of spacing, so a router's wire or via landing on the next track
+keeps the usual 0.21 um. Each strip then blocks only its own routing track, and
+the track between two strips stays free, which leaves 9 of the row's 14 Metal3
+tracks to the router. In a flipped row the positions mirror to 5.76 down to
+1.92 um, which are on the same grid. The block's power script follows both
+orders. Protection biases are never put on the VDD or VSS rails.
+
+Pin access
+----------
+
+The ihp-sg13g2 platform puts its Metal2 tracks every 0.42 um in x, against our
+0.48 um site, so a placed cell meets its Metal2 grid at 7 different offsets. A
+signal pin is therefore drawn as a horizontal Metal1 bar at least 0.71 um long,
+because a bar of that length holds an on-track Via1 at every offset, and 0.26 um
+tall, so that a Via1 with its endcaps fits on it. No cell Metal2 runs over the
+bar or between it and the top or bottom edge of the cell on at least one side,
+so a router can leave the pin on Metal2. In LSUP_X1, A lies under the VDD rail
+and leaves upwards, and X lies over the VSS rail and leaves downwards. Both keep
+M1.e (0.22 um) from their rail because they run parallel to it for more than
+1 um.
+
+Rows of devices
+---------------
+
+The layout modules place MOSFETs with ``polsh.row.place_row``, which puts the
+kit's PCells left to right at one height. Two neighbours share a source or
+drain strip when their end strips have the same contacts and Activ and carry
+the same net, which holds for equal finger widths. Elsewhere the row leaves
+Act.b between the two Activs and joins facing strips of one net in Metal1.
+Each strip keeps its net, so the wiring is written by net name, and every rule
+value comes by its name from the table that the kit's KLayout deck checks
+against. TAP takes its ptap1 from the same module.
+
+In LSUP_X1 the top of the cell sets the width, because the VDD well and the
+VDDH well must stand NW.b1 apart and each PMOS keeps its well enclosure. The
+table gives where the 13.44 um of its 28 sites go along the top, read from
+the layout that ``.venv/bin/python -m polsh build`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - from (um)
+     - to (um)
+     - what
+   * - 0
+     - 0.90
+     - NWell inset
+   * - 0.90
+     - 3.28
+     - VDD well with its tie and the two thin PMOS sharing VDD
+   * - 3.28
+     - 5.28
+     - the thin NMOS with NW.d to each well, which takes 0.20 um more than NW.b1
+   * - 5.28
+     - 12.50
+     - VDDH well, 0.62 um around the six thick PMOS fingers that share diffusion
+   * - 12.50
+     - 13.44
+     - NWell inset and the rest of the last site
+
+Along the bottom the two pull-downs share their VSS strips and take 6.18 um,
+and the keepers with XOUT_N take 4.22 um. They end 1.29 um short of the right
+edge. The VDDH tie sits under the last VDDH strip of the PMOS row, where a
+pocket of the well reaches down over the keepers, so that it costs no width.
 
 Edges
 -----

@@ -119,6 +119,8 @@ def place_row(drawing: Drawing, row_devices: list, x: float, y: float, align: st
     """Places devices left to right from x, with their Activ bottoms (or tops) at y."""
     if not row_devices:
         raise RowError("a row needs at least one device")
+    if align not in ("bottom", "top"):
+        raise RowError(f"align must be bottom or top, not {align}")
     models = {d.model for d in row_devices}
     if len(models) != 1:
         raise RowError(f"a row holds one kind of device, not {' and '.join(sorted(models))}")

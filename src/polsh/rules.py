@@ -1,6 +1,7 @@
 """Design-rule values, read by name from the table that the kit's KLayout DRC deck checks against."""
 
 import json
+import math
 import os
 from functools import lru_cache
 from pathlib import Path
@@ -17,7 +18,7 @@ def read_table(path: Path) -> dict:
         values = json.loads(path.read_text())["drc_rules"]
     except FileNotFoundError:
         raise RuleError(f"no rule table at {path}") from None
-    except (json.JSONDecodeError, KeyError, TypeError):
+    except (UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError):
         raise RuleError(f"{path} holds no drc_rules table") from None
     if not isinstance(values, dict):
         raise RuleError(f"{path} holds no drc_rules table")
@@ -39,6 +40,6 @@ def rule(name: str, values: dict = None) -> float:
     if key not in values:
         raise RuleError(f"the kit's rule table has no rule {name}")
     value = values[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise RuleError(f"rule {name} is {value!r}, not a number")
     return float(value)
