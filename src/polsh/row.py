@@ -54,9 +54,6 @@ class Row:
     def top(self) -> float:
         return max(p.activ.top for p in self.placed)
 
-    def box(self) -> db.DBox:
-        return db.DBox(self.left, self.bottom, self.right, self.top)
-
     def device(self, name: str) -> devices.Placed:
         for placed in self.placed:
             if placed.device.name == name:
@@ -161,6 +158,14 @@ def bridge(drawing: Drawing, left: db.DBox, right: db.DBox) -> None:
     bottom, top = max(left.bottom, right.bottom), min(left.top, right.top)
     drawing.metal(1, left.left, bottom, right.right, top)
 
+
+
+def well(drawing: Drawing, boxes: list, thick: bool) -> None:
+    """The NWell of one domain, drawn once over all its boxes, with ThickGateOx over it for thick oxide."""
+    for box in boxes:
+        drawing.box("NWelldrawing", box.left, box.bottom, box.right, box.top)
+        if thick:
+            drawing.box("ThickGateOxdrawing", box.left, box.bottom, box.right, box.top)
 
 def reach(drawing: Drawing, placed: devices.Placed, layer: str) -> db.DBox:
     """How far a PCell draws a layer past its Activ on each side, as (left, bottom, right, top) margins."""

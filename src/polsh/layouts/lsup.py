@@ -13,7 +13,7 @@ import math
 import klayout.db as db
 
 from ..drawing import CONT, Drawing
-from ..row import bridge, place_row, reach
+from ..row import bridge, place_row, reach, well
 from ..rules import rule
 from ..template import HEIGHT, NWELL_INSET, RAIL_WIDTH, THICK_OXIDE_INSET, TIE_WIDTH, Frame, strip_y
 
@@ -58,7 +58,7 @@ def draw(schematic) -> Drawing:
     thin_pmos = place_row(drawing, [device("XBUF_P"), device("XINV_P")], thin_pmos_left, thin_pmos_top, "top")
     thin_well = db.DBox(NWELL_INSET, thin_pmos.bottom - thin_enclosure, thin_pmos.right + thin_enclosure,
                         thin_pmos.top + thin_enclosure)
-    drawing.box("NWelldrawing", thin_well.left, thin_well.bottom, thin_well.right, thin_well.top)
+    well(drawing, [thin_well], thick=False)
     thin_tie = drawing.well_tie(thin_tie_left, thin_pmos.bottom, thin_tie_left + TIE_WIDTH, thin_pmos.top)
 
     # Thin-oxide NMOS between the wells, level with the middle of the thin PMOS
@@ -110,9 +110,7 @@ def draw(schematic) -> Drawing:
                      tie_activ.right + thick_tie_enclosure, thick_well.bottom)
     if pocket.bottom < block.top + thick_space - 1e-6:
         raise ValueError("LSUP_X1: the well around the VDDH tie comes within NW.d1 of the keepers")
-    for box in (thick_well, pocket):
-        drawing.box("NWelldrawing", box.left, box.bottom, box.right, box.top)
-        drawing.box("ThickGateOxdrawing", box.left, box.bottom, box.right, box.top)
+    well(drawing, [thick_well, pocket], thick=True)
 
     # One thick oxide over the NMOS, joined to the PMOS one
     oxide_left = pulls.left - oxide_past_activ
