@@ -96,23 +96,22 @@ def orientations(device: Device) -> list:
     return [first] if first == second else [first, second]
 
 
-def choose(devices_: list, index: int, previous: list) -> list:
-    """The strip nets of one device: shares with the left neighbour if it can, else keeps a share open on the right."""
-    options = orientations(devices_[index])
+def choose(row_devices: list, index: int, previous: list) -> list:
+    """The strip nets of one device, turned to share with its left neighbour or else with its right one."""
+    options = orientations(row_devices[index])
     if previous is not None:
         for option in options:
             if option[0] == previous[-1]:
                 return option
-    if index + 1 < len(devices_):
-        following = {o[0] for o in orientations(devices_[index + 1])}
+    if index + 1 < len(row_devices):
+        following = {o[0] for o in orientations(row_devices[index + 1])}
         for option in options:
             if option[-1] in following:
                 return option
     return options[0]
 
 
-def place_row(drawing: Drawing, row_devices: list, x: float, y: float, align: str = "bottom",
-              share: bool = True) -> Row:
+def place_row(drawing: Drawing, row_devices: list, x: float, y: float, align: str = "bottom") -> Row:
     """Places devices left to right from x, with their Activ bottoms (or tops) at y."""
     if not row_devices:
         raise RowError("a row needs at least one device")
@@ -134,7 +133,7 @@ def place_row(drawing: Drawing, row_devices: list, x: float, y: float, align: st
             shared = False
         else:
             last = row.placed[-1]
-            shared = (share and nets[0] == previous_nets[-1]
+            shared = (nets[0] == previous_nets[-1]
                       and end_profile(last, drawing.layout, "right") == end_profile(probe, drawing.layout, "left")
                       and abs(last.activ.bottom - bottom) < 1e-6)
             if shared:
