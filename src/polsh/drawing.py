@@ -16,6 +16,7 @@ from .template import Frame
 CONT = 0.16
 VIA = 0.19
 VIA_ENCLOSURE = 0.05
+VIA_SIDE_ENCLOSURE = 0.01    # V1.c and Vn.c
 TIE_ENCLOSURE = 0.07
 
 PIN_LAYERS = {"Metal1": ("Metal1pin", "Metal1text"),
@@ -88,19 +89,19 @@ class Drawing:
         """A horizontal Metal2 bar at height y with a Via1 down at each x."""
         for x in points:
             self.via1(x, y, horizontal=False)
-        half = VIA / 2 + 0.01
+        half = VIA / 2 + VIA_SIDE_ENCLOSURE
         return self.metal(2, min(points) - half, y - half, max(points) + half, y + half)
 
     def riser(self, x: float, bottom: float, top: float) -> db.DBox:
         """A vertical Metal2 wire between two Via1 or Via2 landings at x."""
-        half = VIA / 2 + 0.01
+        half = VIA / 2 + VIA_SIDE_ENCLOSURE
         return self.metal(2, x - half, bottom, x + half, top)
 
     def cut(self, layer: str, lower: int, upper: int, x: float, y: float, horizontal: bool) -> None:
         """One via centred at (x, y), with endcap enclosures along the given direction."""
         half = VIA / 2
         self.box(layer, x - half, y - half, x + half, y + half)
-        long, short = half + VIA_ENCLOSURE, half + 0.01
+        long, short = half + VIA_ENCLOSURE, half + VIA_SIDE_ENCLOSURE
         for level in (lower, upper):
             if horizontal:
                 self.metal(level, x - long, y - short, x + long, y + short)
