@@ -9,12 +9,13 @@ UV = build/uv/bin/uv
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 
 # uv trusts its own certificate bundle unless told to use the system store,
 # which is where a site installs its own authority
 export UV_SYSTEM_CERTS = 1
 
-.PHONY: all setup cells signoff test clean
+.PHONY: all setup cells pin-access signoff test clean
 
 all: signoff
 
@@ -36,7 +37,10 @@ $(VENV)/.done: requirements.lock pyproject.toml $(UV)
 cells: setup
 	$(PYTHON) -m polsh build
 
-signoff: cells
+pin-access: setup
+	$(PYTHON) -m polsh pin-access
+
+signoff: cells pin-access
 	signoff run signoff/polsh.toml
 
 test: setup

@@ -449,8 +449,7 @@ Review of the first landing, continued
 --------------------------------------
 
 These rows take up the findings of the first landing that the compact layout
-settles. The pin-access check of DR13 comes next and has its row in
-``signoff/pending`` until then.
+and the pin-access check settle.
 
 .. list-table::
    :header-rows: 1
@@ -478,6 +477,26 @@ settles. The pin-access check of DR13 comes next and has its row in
        drc, lvs and abutment checks of ``signoff run``. ``tests/test_row.py``
        covers sharing, diffusion breaks, bridges and orientation, and
        ``tests/test_rules.py`` the rule table.
+   * - DR13
+     - The platform's track script puts Metal2 every 0.42 um against our
+       0.48 um site, so a cell meets 7 track offsets. The first LSUP_X1's X,
+       a 0.16 um Metal1 riser under cell Metal2, had an on-track access at
+       only 3 of them, and a check of the via landing alone would still pass
+       a pin fenced by the cell's own Metal2.
+     - high
+     - Signal pins are horizontal Metal1 bars of at least 0.71 um with free
+       Metal2 above or below them. ``make pin-access`` places every row cell
+       at the 7 offsets in all four row orientations with the platform's
+       track script, runs OpenROAD's pin_access, and requires an on-track
+       access point with a straight Metal2 path to the top or bottom edge,
+       clear of the cell's Metal2 of other nets and its obstructions. A and X
+       of LSUP_X1 reach all 7 offsets in every orientation, and TAP has no
+       signal pin.
+     - The pin-access step of ``.ci/run``, and ``doc/pin_access.rst``, which
+       ``signoff run`` compares with the table of that step.
+       ``tests/test_pin_access.py`` runs LEF cases that reach every offset,
+       miss the one offset that a hand calculation gives, are fenced by
+       Metal2, or are missing or garbled, and the cases of DR18 and DR19.
    * - DR14
      - The reserved Metal3 tracks sat at 1.68 to 5.04 um with 0.84 um pitch
        and 0.40 um strips, off the platform's 0.48 um Metal3 grid, and a
@@ -499,3 +518,54 @@ settles. The pin-access check of DR13 comes next and has its row in
        first, then the compact layout on the new Metal3 tracks, and pin access
        follows on its own.
      - The order of the work items themselves.
+
+Review of the pin-access check
+------------------------------
+
+The first version of the pin-access check was tried with about 30 LEF cases
+built to break it. Each false pass was confirmed by routing the cell with
+OpenROAD's detailed_route, which left DRC violations on every one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR18
+     - Three false passes. Two pins whose only exits lay on one track both
+       passed, because each pin was judged alone. Metal2 wider than 0.39 um
+       was held to the least spacing of 0.21 um where the tech LEF asks
+       0.24 um. An access point counted when it had any access, so a block
+       with only planar access on Metal1 passed.
+     - high
+     - The pins of a placement are judged together, with their via landings
+       and wires at least the least spacing apart. Each Metal2 shape asks the
+       spacing of the tech LEF's table for its width and height, and an access
+       point needs a via upwards.
+     - ``tests/test_pin_access.py``, with PA_CLASH, PA_WIDE_METAL2 and
+       PA_PLANAR, and unit cases at each limit.
+   * - DR19
+     - A cell without a known site was skipped with a note, and a cell that
+       two LEF files define was judged on whichever came first. A pin with no
+       access point at all made OpenROAD stop its pin access with a passing
+       exit status, so every other cell of that run was reported as missed. A pin
+       without shapes was reported as missed rather than refused, and a VIA
+       statement among the obstructions crashed OpenROAD's router.
+     - medium
+     - Each of these stops the check with an error that names the cell, and
+       the obstruction VIA is refused before the router reads it.
+     - ``tests/test_pin_access.py``, one case each.
+   * - DR20
+     - The check judges only the access points that OpenROAD offers, and
+       OpenROAD stops after a few. A pin of two bars, one fenced and one free,
+       reached 2 of 7 offsets, a pin with a VIA statement in its port 5, and a
+       vertical Metal2 pin 3, although a router connected each of them.
+     - low
+     - None. These are false fails, which at worst make us redraw a pin that
+       a router could have reached. The two-bar case is a known miss in
+       ``tests/test_pin_access.py``.
+     - The known miss, which fails the test suite if it ever passes.

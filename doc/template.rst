@@ -72,6 +72,40 @@ and leaves upwards, and X lies over the VSS rail and leaves downwards. Both keep
 M1.e (0.22 um) from their rail because they run parallel to it for more than
 1 um.
 
+``make pin-access`` (``python -m polsh pin-access``) holds every signal pin of
+every row cell in ``signoff/polsh.toml`` to this. It places each cell at the 7
+offsets in all four row orientations, with the platform's own tech LEF and
+make_tracks.tcl, and runs OpenROAD's pin_access. An offset counts as reached
+when every signal pin of the cell has an access point with a Via1 upwards on a
+Metal2 track, and a straight Metal2 wire of the least width runs from it to the
+cell's top or bottom edge. The wire must keep the spacing that the tech LEF's
+table asks from the cell's Metal2 of other nets and from its obstructions, so
+Metal2 wider than 0.39 um beside a long wire needs 0.24 um. A shape's whole
+height is taken as its parallel run with the wire, which can only ask for more
+spacing than the router would. The pins are judged
+together, because two pins that can only leave on one track cannot both be
+routed, and no two pins' via landings and wires may come closer than the least
+spacing. A pin that misses an offset fails the check, which names the cell,
+pin, orientation and offset. The check writes its table to
+``build/pin_access/pin_access.rst``, and ``signoff run`` compares it with the
+committed ``doc/pin_access.rst``.
+
+A cell that the check cannot judge stops it with an error. That is the case for
+a cell without a known site, a cell that two LEF files define, a pin without
+shapes, and a pin for which OpenROAD finds no access point at all. OpenROAD's
+router also crashes on a VIA statement among a macro's obstructions, so such a
+cell is refused before pin_access runs.
+
+Note that the wire is followed only along the access point's own track, so a
+pin that a router could leave with a jog still fails, and that the cells beside
+it are not looked at. OpenROAD also stops looking for access points once it has
+found a few good ones, and the check judges only those. A pin of two bars, one
+fenced and one free, therefore reached only 2 of the 7 offsets in
+``tests/test_pin_access.py``, where a router would have used the free bar. That
+test is kept as a known miss. In LSUP_X1 the access points lie on the upper bar
+and the risers of X rather than on its lower bar, and they reach every offset
+as well.
+
 Rows of devices
 ---------------
 

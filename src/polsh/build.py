@@ -31,8 +31,12 @@ def build_all(cells, root: Path = Path(".")) -> None:
 
 
 def commit_views(root: Path = Path(".")) -> None:
-    """Copies the freshly built LEF files over the committed ones."""
+    """Copies the freshly built LEF files and the pin-access report over the committed ones."""
     (root / "lef").mkdir(exist_ok=True)
     for path in sorted((root / "build" / "lef").glob("*.lef")):
         shutil.copy(path, root / "lef" / path.name)
         print(f"lef/{path.name}")
+    report = root / "build" / "pin_access" / "pin_access.rst"
+    if report.is_file():
+        shutil.copy(report, root / "doc" / report.name)
+        print(f"doc/{report.name}")

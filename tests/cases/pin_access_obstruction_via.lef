@@ -1,0 +1,46 @@
+# The fenced cell with a Via1 among its obstructions.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO PA_VIA
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 6.720 ;
+  SYMMETRY X Y ;
+  SITE polsh_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.400 3.230 1.520 3.490 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 6.500 1.920 6.940 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal2 ;
+      RECT 0.000 2.520 1.920 2.720 ;
+      RECT 0.000 4.000 1.920 4.200 ;
+    VIA 0.960 5.000 Via1_XX ;
+  END
+END PA_VIA
+
+END LIBRARY

@@ -17,10 +17,10 @@ Two commands do everything, and each sets up its own Python environment on a fre
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds every cell's layout and LEF into `build/`, then runs `signoff run signoff/polsh.toml` |
+| `make signoff` | builds every cell's layout and LEF into `build/`, checks pin access, then runs `signoff run signoff/polsh.toml` |
 | `make test` | runs the package's tests with pytest |
 
-`make setup` alone makes the virtual environment `.venv` from the machine's Python 3.12 with uv, from the pinned `requirements.lock`, and then installs ihp-gdsfactory 2.0.1 without its dependencies. `make cells` rebuilds the layouts and LEFs only, and `.venv/bin/python -m polsh views` copies the built LEFs over the committed ones in `lef/`.
+`make setup` alone makes the virtual environment `.venv` from the machine's Python 3.12 with uv, from the pinned `requirements.lock`, and then installs ihp-gdsfactory 2.0.1 without its dependencies. `make cells` rebuilds the layouts and LEFs only. `make pin-access` places every row cell at each offset of the platform's Metal2 tracks and fails if a signal pin cannot be reached at one of them (see `doc/template.rst`). `.venv/bin/python -m polsh views` copies the built LEFs over the committed ones in `lef/`, and the pin-access table over `doc/pin_access.rst`.
 
 ## Sign-off
 
@@ -34,7 +34,8 @@ Two commands do everything, and each sets up its own Python environment on a fre
 | KLayout 0.30 (the `klayout` Python module) | drawing the layouts |
 | IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | PCells, layer map, models, DRC and LVS decks |
 | ngspice 45 | the schematic study and the benches |
+| OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) | the pin-access check |
 | signoff, with Magic, Netgen and KLayout | sign-off |
 | GNU make | the two commands above |
 
-Continuous integration runs `.ci/run`, which installs what it needs, rebuilds every cell, runs the sign-off and the tests, and prints `signoff/pending` and the time of each step.
+Continuous integration runs `.ci/run`, which installs what it needs, rebuilds every cell, checks pin access, runs the sign-off and the tests, and prints `signoff/pending` and the time of each step.
