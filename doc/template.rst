@@ -190,7 +190,51 @@ is written.
      - half of M1.e (0.22)
 
 At the top and bottom edges the rails take Metal1, and the NWell and pSD
-insets already keep Activ and GatPoly clear of the neighbouring row.
+insets already keep Activ and GatPoly clear of a neighbouring row of our own.
+
+Beside a row of the kit's cells
+-------------------------------
+
+A block may stack a region of the kit's standard-cell rows on a region of ours,
+and the two then share a VSS rail. The kit's cells reach past their own VSS
+edge by 0.15 um of tap Activ, 0.08 um of Cont and 0.18 um of pSD, which
+``python -m polsh kit`` measured from the kit's GDS and which
+``KIT_VSS_REACH`` in ``src/polsh/template.py`` holds. Our cells therefore keep
+the limits below from their VSS edge, which is the bottom edge of an unflipped
+cell and the only edge that a kit row can share in any flip. The layout code
+derives them from these figures and the rule table, and checks them on every
+cell before it is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - distance from the VSS edge (um)
+     - rule
+   * - Activ
+     - at least 0.36
+     - Act.b (0.21) from the kit's Activ
+   * - GatPoly
+     - at least 0.22
+     - Gat.d (0.07) from the kit's Activ, which asks more than Cnt.f (0.11)
+       from its Cont
+   * - thin-oxide NMOS gate
+     - at least 0.48
+     - pSD.j (0.30) from the kit's pSD
+   * - pSD
+     - at most 0.18 or at least 0.49
+     - merged with the kit's pSD, or pSD.b (0.31) from it
+
+The gate limit holds for GatPoly on Activ outside ThickGateOx, pSD and NWell,
+because pSD.j is the rule for thin-oxide NMOS gates. Thick-oxide NMOS gates
+need pSD.j1 (0.40 um) instead, and the ThickGateOx inset with TGO.c (0.34 um)
+already keeps them further away than that. A pSD polygon is judged by its
+lowest point, and with the pSD inset a bottom that merges with the kit's lies
+between 0.16 and 0.18 um.
+
+TAP keeps its pSD bottom on the inset so that it merges with the kit's pSD.
+Its ptap1 sits with its Activ on the Activ limit, and a pSD box as wide as the
+PCell's own pSD carries the implant down to the inset.
 
 Wells and ties
 --------------
@@ -213,6 +257,8 @@ Substrate ties
 --------------
 
 Substrate ties are drawn only in TAP, which holds one ptap1 strapped to VSS.
-A block places a TAP at least every 28 um of row, so that no N+ Activ is
-further than 14 um from a tie and LU.b's 20 um holds with room for the tie's
-own width. A cell wider than 28 um must carry its own substrate ties.
+Its Activ spans 0.36 to 1.14 um above the VSS edge, its pSD 0.16 to 1.17 um,
+and its Metal1 runs from 1.05 um down onto the rail. A block places a TAP at
+least every 28 um of row, so that no N+ Activ is further than 14 um from a tie
+and LU.b's 20 um holds with room for the tie's own width. A cell wider than
+28 um must carry its own substrate ties.

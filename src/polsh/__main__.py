@@ -4,7 +4,7 @@ import argparse
 
 from pathlib import Path
 
-from . import build, pin_access
+from . import build, kit, pin_access
 
 
 def main(argv=None) -> None:
@@ -16,6 +16,7 @@ def main(argv=None) -> None:
     access_command = commands.add_parser("pin-access", help="pin access of every row cell at each Metal2 track offset")
     access_command.add_argument("--configuration", type=Path, default=Path("signoff/polsh.toml"))
     access_command.add_argument("--report", type=Path, default=Path("build/pin_access/pin_access.rst"))
+    commands.add_parser("kit", help="figures of the kit's own cells, measured from the kit's GDS files")
     arguments = parser.parse_args(argv)
     if arguments.command == "build":
         build.build_all(arguments.cells or list(build.FAMILIES))
@@ -24,6 +25,11 @@ def main(argv=None) -> None:
             raise SystemExit(pin_access.main(arguments.configuration, arguments.report))
         except pin_access.AccessError as error:
             raise SystemExit(f"pin access: {error}") from None
+    elif arguments.command == "kit":
+        try:
+            kit.main()
+        except kit.KitError as error:
+            raise SystemExit(f"kit: {error}") from None
     else:
         build.commit_views()
 

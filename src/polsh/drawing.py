@@ -187,15 +187,42 @@ class Drawing:
                 box = polygon.bbox().to_dtype(template.DBU)
                 if box.left < template.METAL1_INSET - 1e-6 or box.right > width - template.METAL1_INSET + 1e-6:
                     problems.append(f"Metal1 at {box} is within {template.METAL1_INSET} um of a side")
+        problems.extend(self.vss_edge_problems())
         if problems:
             raise template.TemplateError(f"{self.frame.name}: " + "; ".join(problems))
 
+    def vss_edge_problems(self) -> list:
+        """Breaches of the limits at the VSS edge, which a row of the kit's cells may share."""
+        limits = template.vss_limits()
+        problems = []
+        for name, limit in (("Activdrawing", limits.activ), ("GatPolydrawing", limits.gatpoly)):
+            box = self.extent(name)
+            if box and box.bottom < limit - 1e-6:
+                problems.append(f"{name} at {box} is within {limit} um of the VSS edge")
+
+        # Thin-oxide NMOS gates
+        gates = self.region("GatPolydrawing") & self.region("Activdrawing")
+        for name in ("ThickGateOxdrawing", "pSDdrawing", "NWelldrawing"):
+            gates -= self.region(name)
+        if not gates.is_empty():
+            box = gates.bbox().to_dtype(template.DBU)
+            if box.bottom < limits.nmos_gate - 1e-6:
+                problems.append(f"thin-oxide NMOS gate at {box} is within {limits.nmos_gate} um of the VSS edge")
+
+        # A pSD bottom either merges with the kit's pSD or keeps pSD.b from it
+        for polygon in self.region("pSDdrawing").merged().each():
+            box = polygon.bbox().to_dtype(template.DBU)
+            if limits.psd_merged + 1e-6 < box.bottom < limits.psd_apart - 1e-6:
+                problems.append(f"pSDdrawing at {box} has its bottom more than {limits.psd_merged} um "
+                                f"and less than {limits.psd_apart} um from the VSS edge")
+        return problems
+
+    def region(self, name: str) -> db.Region:
+        index = self.layout.find_layer(*self.layers[name])
+        return db.Region() if index is None else db.Region(self.top.shapes(index))
+
     def extent(self, name: str):
-        pair = self.layers[name]
-        index = self.layout.find_layer(*pair)
-        if index is None:
-            return None
-        region = db.Region(self.top.shapes(index))
+        region = self.region(name)
         return None if region.is_empty() else region.bbox().to_dtype(template.DBU)
 
     def write(self, path) -> Path:

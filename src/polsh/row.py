@@ -6,6 +6,7 @@ elsewhere the row leaves the Activ spacing and joins equal nets in Metal1. Each
 strip knows its net, so a cell is wired by net name rather than by coordinate.
 """
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -13,7 +14,7 @@ import klayout.db as db
 from . import devices
 from .drawing import Drawing
 from .rules import rule
-from .template import PSD_INSET
+from .template import PSD_INSET, vss_limits
 from .schematic import Device
 
 
@@ -177,8 +178,8 @@ def reach(drawing: Drawing, placed: devices.Placed, layer: str) -> db.DBox:
 
 
 def substrate_tie(drawing: Drawing, centre: float) -> db.DBox:
-    """The kit's ptap1 at its default size, centred on x as low as the pSD inset allows, and its
-    Metal1 carried down onto the VSS rail. Returns the Activ."""
+    """The kit's ptap1 at its default size, centred on x with its Activ at the VSS-edge limit, its pSD
+    carried down to the pSD inset and its Metal1 carried down onto the VSS rail. Returns the Activ."""
     devices.kit_library()
     cell = drawing.layout.create_cell("ptap1", "SG13_dev", {})
     if cell is None:
@@ -186,9 +187,14 @@ def substrate_tie(drawing: Drawing, centre: float) -> db.DBox:
     layers = devices.layer_map()
     shape = {name: devices.region(drawing.layout, cell, layers[name]).bbox().to_dtype(drawing.layout.dbu)
              for name in ("Activdrawing", "pSDdrawing", "Metal1drawing")}
-    x = centre - shape["Activdrawing"].center().x
-    y = PSD_INSET - shape["pSDdrawing"].bottom
-    drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-    metal = shape["Metal1drawing"].moved(db.DVector(x, y))
+    bottom = round(math.ceil(vss_limits().activ / devices.GRID - 1e-6) * devices.GRID, 3)
+    shift = db.DVector(centre - shape["Activdrawing"].center().x, bottom - shape["Activdrawing"].bottom)
+    drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift)))
+
+    # The pSD bottom stays at the inset, so that it merges with the pSD of a kit row below
+    implant = shape["pSDdrawing"].moved(shift)
+    drawing.box("pSDdrawing", implant.left, PSD_INSET, implant.right, implant.top)
+
+    metal = shape["Metal1drawing"].moved(shift)
     drawing.metal(1, metal.left, 0, metal.right, metal.top)
-    return shape["Activdrawing"].moved(db.DVector(x, y))
+    return shape["Activdrawing"].moved(shift)

@@ -6,6 +6,8 @@ layout scripts take them from here only.
 
 from dataclasses import dataclass
 
+from .rules import rule
+
 DBU = 0.001
 
 SITE_NAME = "polsh_site"
@@ -34,6 +36,10 @@ ACTIV_INSET = 0.12
 GATPOLY_INSET = 0.09
 METAL1_INSET = 0.11
 
+# How far the kit's standard cells reach past their VSS edge, as measured from
+# the kit's GDS by python -m polsh kit
+KIT_VSS_REACH = {"Activ": 0.15, "Cont": 0.08, "pSD": 0.18}
+
 # NWell ties: Activ, Cont and Metal1, inside the well by NW.e, or NW.e1 under ThickGateOx
 TIE_WIDTH = 0.30
 TIE_WELL_ENCLOSURE = 0.24
@@ -47,6 +53,34 @@ WIDE_CELL = 28.0
 
 class TemplateError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class VssLimits:
+    """Distances from the VSS edge that keep a cell legal beside a row of the kit's cells."""
+
+    activ: float
+    gatpoly: float
+    nmos_gate: float
+    psd_merged: float
+    psd_apart: float
+
+
+def vss_limits(values: dict = None) -> VssLimits:
+    """The VSS-edge limits, from the kit's reach and the rules of its table (or of values).
+
+    A pSD bottom must lie at most psd_merged inside the edge, where it merges with the kit's
+    pSD, or at least psd_apart inside. The other three are least distances, and nmos_gate
+    holds for thin-oxide NMOS gates only.
+    """
+    def sum_of(name: str, layer: str) -> float:
+        return round(rule(name, values) + KIT_VSS_REACH[layer], 3)
+
+    return VssLimits(activ=sum_of("Act.b", "Activ"),
+                     gatpoly=max(sum_of("Gat.d", "Activ"), sum_of("Cnt.f", "Cont")),
+                     nmos_gate=sum_of("pSD.j", "pSD"),
+                     psd_merged=KIT_VSS_REACH["pSD"],
+                     psd_apart=sum_of("pSD.b", "pSD"))
 
 
 def strip_y(net: str) -> float:

@@ -20,7 +20,7 @@ Two commands do everything, and each sets up its own Python environment on a fre
 | `make signoff` | builds every cell's layout and LEF into `build/`, checks pin access, then runs `signoff run signoff/polsh.toml` |
 | `make test` | runs the package's tests with pytest |
 
-`make setup` alone makes the virtual environment `.venv` from the machine's Python 3.12 with uv, from the pinned `requirements.lock`, and then installs ihp-gdsfactory 2.0.1 without its dependencies. `make cells` rebuilds the layouts and LEFs only. `make pin-access` places every row cell at each offset of the platform's Metal2 tracks and fails if a signal pin cannot be reached at one of them (see `doc/template.rst`). `.venv/bin/python -m polsh views` copies the built LEFs over the committed ones in `lef/`, and the pin-access table over `doc/pin_access.rst`.
+`make setup` alone makes the virtual environment `.venv` from the machine's Python 3.12 with uv, from the pinned `requirements.lock`, and then installs ihp-gdsfactory 2.0.1 without its dependencies. `make cells` rebuilds the layouts and LEFs only. `make pin-access` places every row cell at each offset of the platform's Metal2 tracks and fails if a signal pin cannot be reached at one of them (see `doc/template.rst`). `.venv/bin/python -m polsh views` copies the built LEFs over the committed ones in `lef/`, and the pin-access table over `doc/pin_access.rst`. `.venv/bin/python -m polsh kit` prints figures of the kit's own cells measured from its GDS, which the template and the docs quote: how far its standard cells reach past their VSS edge, and the size, pitch and gate lengths of sg13g2_LevelUp.
 
 ## Sign-off
 
