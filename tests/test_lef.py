@@ -1,9 +1,10 @@
 """LEF abstracts written from a small drawn cell."""
 
+import klayout.db as db
 import pytest
 
 from polsh.drawing import Drawing
-from polsh.lef import LefError, cell_abstract, site_abstract
+from polsh.lef import LefError, cell_abstract, site_abstract, write
 from polsh.ports import CELLS, GROUND_RAIL, INPUT, POWER_RAIL, Port
 from polsh.template import Frame
 
@@ -74,6 +75,27 @@ def test_port_without_label_is_refused(tmp_path):
 def test_label_that_is_no_port_is_refused(tmp_path):
     with pytest.raises(LefError, match="label C is no port"):
         cell_abstract(small_cell(tmp_path, label="C"), "T", PORTS)
+
+
+def cell_with_label_at(path, x: float) -> str:
+    """The small cell with A's label at x on the height of its pad, whose right edge is at 1.300 um."""
+    drawing = Drawing(Frame.of_sites("T", 10))
+    drawing.outline()
+    drawing.rails()
+    drawing.metal(1, 1.0, 3.0, 1.3, 3.5)
+    drawing.port("A", 1, db.DBox(x, 3.25, x, 3.25))
+    drawing.finish()
+    return str(drawing.write(path / "T.gds"))
+
+
+def test_label_on_the_edge_of_its_metal_is_read(tmp_path):
+    text = cell_abstract(cell_with_label_at(tmp_path, 1.300), "T", PORTS)
+    assert "RECT 1.000 3.000 1.300 3.500 ;" in pin_text(text, "A")
+
+
+def test_label_two_database_units_off_its_metal_is_refused(tmp_path):
+    with pytest.raises(LefError, match="label A on Metal1 is not on Metal1"):
+        cell_abstract(cell_with_label_at(tmp_path, 1.302), "T", PORTS)
 
 
 def test_missing_outline_is_refused(tmp_path):
@@ -162,6 +184,11 @@ def test_welltap_takes_its_declared_class(tmp_path):
     gds = drawing.write(tmp_path / "TAP.gds")
     declaration = CELLS["TAP"]
     assert "CLASS CORE WELLTAP ;" in cell_abstract(gds, "TAP", declaration.ports, declaration.macro_class)
+
+
+def test_write_makes_missing_folders(tmp_path):
+    path = write(tmp_path / "new" / "nested" / "T.lef", site_abstract())
+    assert path.read_text() == site_abstract()
 
 
 def test_site_is_one_site_by_the_row_height():

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from polsh import pin_access
-from polsh.pin_access import CLASH, NO_EXIT, AccessError, check, library, missed_pins, parse
+from polsh.pin_access import CLASH, NO_EXIT, AccessError, Result, check, library, missed_pins, parse, report
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -186,6 +186,71 @@ def test_access_point_off_its_pin_is_refused():
         judged(x=1680)
 
 
+# The report
+
+OFFSETS = [0, 60, 120, 180, 240, 300, 360]
+
+
+def columns(text: str) -> list[tuple[int, int]]:
+    """Start and width of each column of the report's table, from its first rule line."""
+    rule = next(line for line in text.splitlines() if re.fullmatch(r"=+(  =+)+", line))
+    return [(match.start(), len(match.group())) for match in re.finditer("=+", rule)]
+
+
+@pytest.mark.parametrize("names", [
+    [("LSUP_X1", "A"), ("B", "ENABLE_LONG")],
+    [("B", "ENABLE_LONG"), ("LSUP_X1", "A")],
+])
+def test_every_rule_is_as_wide_as_its_widest_cell(names):
+    """Header and body cells are the widest of their column in turn, in either order of the rows."""
+    result = Result(1000, OFFSETS)
+    for cell, pin in names:
+        result.reach[(cell, pin)] = {orientation: set(OFFSETS) for orientation in ("N", "FN", "FS", "S")}
+    result.reach[("B", "ENABLE_LONG")]["FS"] = {0, 60}
+    result.missed[("B", "ENABLE_LONG", "FS", NO_EXIT)] = {120, 180, 240, 300, 360}
+    text = report(result, [], [])
+
+    spans = columns(text)
+    table = [line for line in text.splitlines() if re.match(r"cell |LSUP_X1 |B ", line)]
+    assert len(table) == 3
+    for line in table:
+        for index, (start, width) in enumerate(spans):
+            end = spans[index + 1][0] if index + 1 < len(spans) else len(line)
+            assert len(line[start:end].rstrip()) <= width, (line, index)
+    assert [width for _, width in spans] == [7, 11, 6, 6, 6, 6, 27]
+
+
+def moved(text: str, shift: int) -> str:
+    """The records with each instance's outline moved right by whole sites, which sets its offset."""
+    def move(match):
+        left, right = int(match.group(2)) + 480 * shift, int(match.group(4)) + 480 * shift
+        return f"{match.group(1)} {left} {match.group(3)} {right} {match.group(5)}"
+    return re.sub(r"^(instance \S+ \S+ \S+) (\d+) (\d+) (\d+) (\d+)$", move, text, flags=re.MULTILINE)
+
+
+def test_only_cells_without_a_signal_pin_are_named_so(tmp_path, monkeypatch):
+    """A cell with a signal pin and a cell with supply pins only, judged from written records."""
+    text = records().replace("instance cell0 PA N 480 0 2400 6720",
+                             "instance cell0 PA N 480 0 2400 6720\ninstance cell1 RAILS N 480 13440 2400 20160")
+    text = text.replace("end\n", "pin cell1 VSS GROUND\nshape cell1 VSS Metal1 480 13220 2400 13660 0\nend\n")
+    monkeypatch.setattr(pin_access, "platform_files", lambda: (tmp_path / "tech.lef", tmp_path / "tracks.tcl"))
+    monkeypatch.setattr(pin_access, "place", lambda cells, lefs, orientation, shift, *rest: parse(moved(text, shift)))
+    result = check(["PA", "RAILS"], [], tmp_path)
+    assert result.unpinned == ["RAILS"]
+    assert "RAILS has no signal pin." in report(result, [], [])
+    assert "PA has no signal pin." not in report(result, [], [])
+
+
+def test_runs_on_different_metal2_tracks_stop_the_check(tmp_path, monkeypatch):
+    """The first run's tracks start at 0.42 um and every later run's at 0.48 um."""
+    shifted = records().replace("grid Metal2 420 10 420", "grid Metal2 480 10 420")
+    monkeypatch.setattr(pin_access, "platform_files", lambda: (tmp_path / "tech.lef", tmp_path / "tracks.tcl"))
+    monkeypatch.setattr(pin_access, "place", lambda cells, lefs, orientation, shift, *rest:
+                        parse(moved(shifted if shift or orientation != "N" else records(), shift)))
+    with pytest.raises(AccessError, match="Metal2 tracks differ between runs"):
+        check(["PA"], [], tmp_path, workers=1)
+
+
 # Inputs and tools
 
 def test_missing_lef_is_refused(tmp_path):
@@ -243,16 +308,17 @@ def library_run(tmp_path_factory):
             status = pin_access.main(CASES / "pin_access_library.toml", report)
     finally:
         os.chdir(folder)
-    rows = {tuple(fields[:2]): fields[2:] for fields in (re.split(r"\s{2,}", line) for line in report.read_text().splitlines())
-            if fields[0].startswith("PA_")}
-    return status, output.getvalue(), rows
+    text = report.read_text()
+    rows = {tuple(fields[:2]): fields[2:] for fields in (re.split(r"\s{2,}", line) for line in text.splitlines())
+            if fields[0].startswith(("PA_", "LSUP_X1"))}
+    return status, output.getvalue(), rows, text
 
 
 ALL = "0.00 0.06 0.12 0.18 0.24 0.30 0.36"
 
 
 def test_library_with_a_miss_fails(library_run):
-    status, printed, _ = library_run
+    status, printed, *_ = library_run
     assert status == 1
     assert "PA_OPEN" not in printed
 
@@ -265,20 +331,20 @@ def test_pin_that_misses_one_offset_fails_there(library_run):
     """PA_SIX spans 0.45 to 0.81 um, so with tracks every 0.42 um the N and FS placements miss the
     offset 0.00 (tracks at 0.42 and 0.84 um), and the mirrored FN and S ones miss 0.18 (pin at
     1.11 to 1.47 um, tracks at 1.08 and 1.50 um)."""
-    _, printed, rows = library_run
+    _, printed, rows, _ = library_run
     assert rows[("PA_SIX", "A")] == [*["6 of 7"] * 4, "N 0.00, FN 0.18, FS 0.00, S 0.18"]
     assert f"PA_SIX A: {NO_EXIT} at N, offsets 0.00 um" in printed
     assert f"PA_SIX A: {NO_EXIT} at FN, offsets 0.18 um" in printed
 
 
 def test_pin_fenced_by_cell_metal2_fails_everywhere(library_run):
-    _, printed, rows = library_run
+    _, printed, rows, _ = library_run
     assert rows[("PA_FENCED", "A")][:4] == ["0 of 7"] * 4
     assert f"PA_FENCED A: {NO_EXIT} at S, offsets {ALL} um" in printed
 
 
 def test_pins_that_need_one_track_fail_together(library_run):
-    _, printed, rows = library_run
+    _, printed, rows, _ = library_run
     assert rows[("PA_CLASH", "A")][:4] == rows[("PA_CLASH", "B")][:4] == ["0 of 7"] * 4
     assert f"PA_CLASH B: {CLASH} at N, offsets {ALL} um" in printed
 
@@ -291,6 +357,12 @@ def test_channel_between_wide_metal2_takes_its_wider_spacing(library_run):
 
 def test_planar_access_alone_fails(library_run):
     assert library_run[2][("PA_PLANAR", "A")][:4] == ["0 of 7"] * 4
+
+
+def test_only_the_cell_with_supply_pins_alone_has_no_signal_pin(library_run):
+    text = library_run[3]
+    assert [line for line in text.splitlines() if line.endswith("has no signal pin.")] == ["PA_RAILS has no signal pin."]
+    assert library_run[2][("LSUP_X1", "A")] == [*["7 of 7"] * 4, "none"]
 
 
 @pytest.mark.xfail(strict=True, reason="OpenROAD offers access points only on the fenced bar at most offsets, "

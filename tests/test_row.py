@@ -142,6 +142,14 @@ def test_top_alignment_puts_every_activ_top_at_y():
     assert all(near(placed.activ.top, 1.0) for placed in row.placed)
 
 
+@pytest.mark.parametrize("names", [("XLEFT", "XWIDE"), ("XWIDE", "XLEFT")])
+def test_bottom_of_a_top_aligned_row_is_its_lowest_activ(names):
+    cell, row = row_of(*names, align="top")
+    activ = db.Region(cell.top.begin_shapes_rec(cell.index("Activdrawing"))).bbox().to_dtype(DBU)
+    assert near(row.bottom, activ.bottom)
+    assert near(row.bottom, 1.0 - max(placed.activ.height() for placed in row.placed))
+
+
 def test_unknown_alignment_is_refused():
     with pytest.raises(RowError, match="align"):
         row_of("XLEFT", align="middle")

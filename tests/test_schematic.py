@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from polsh.schematic import SchematicError, parse, read
+from polsh.schematic import SchematicError, number, parse, read
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "schematic_good.spice"
@@ -40,6 +40,25 @@ def test_sizes_are_in_micrometres():
 
 def test_nano_suffix_is_read():
     assert read(GOOD, "HV_TEST").device("XHV").width == 0.3
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1f", 1e-15), ("1p", 1e-12), ("1n", 1e-9), ("1u", 1e-6), ("1m", 1e-3), ("1k", 1e3),
+    ("1meg", 1e6), ("1g", 1e9), ("1t", 1e12), ("1MEG", 1e6), ("2.5G", 2.5e9), ("1", 1.0),
+])
+def test_every_spice_suffix_scales_its_number(text, value):
+    assert number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1x", "u", "1e", ""])
+def test_unknown_suffix_or_no_digits_is_refused(text):
+    with pytest.raises(ValueError):
+        number(text)
+
+
+@pytest.mark.parametrize("cell, name, thick", [("HV_TEST", "XHV", True), ("INV_TEST", "XN", False)])
+def test_oxide_follows_the_model(cell, name, thick):
+    assert read(GOOD, cell).device(name).thick is thick
 
 
 def test_continuation_lines_join_their_device():

@@ -93,6 +93,15 @@ def test_wrong_state_just_past_held_fails(tmp_path, high_share, low_share):
                  high_share=high_share, low_share=low_share, latch_vdd=0.9, x_vdd=0.9)
 
 
+@pytest.mark.parametrize("high_share, low_share", [(0.100, 0.099), (0.099, 0.100)])
+def test_wrong_state_exactly_at_the_limit_fails(tmp_path, high_share, low_share):
+    """A node a tenth of VDDH from its rail is not held. The node near VDDH lands on 0.9 VDDH exactly,
+    while the one near VSS is solved 6e-17 V inside 0.1 VDDH, so only the first tells "at most" from "less than"."""
+    with pytest.raises(spice.SimulationError):
+        simulate(BENCH, CASES / "lsup_x1_stand_in.spice", tmp_path, ["vdd_write_v"],
+                 high_share=high_share, low_share=low_share, latch_vdd=0.9, x_vdd=0.9)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         simulate(BENCH, tmp_path / "none.spice", tmp_path, FIGURES)
