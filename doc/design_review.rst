@@ -461,14 +461,17 @@ and the pin-access check settle.
      - fix
      - covered by
    * - DR12
-     - LSUP_X1 was 43 sites (138.7 um2), 1.46 times the kit's LevelUp
-       (95.2 um2). Every device had its own diffusion, the VDDH well was
+     - LSUP_X1 was 43 sites (138.7 um2), 1.46 times the bounding box of the
+       kit's LevelUp (95.2 um2) and 2.14 times its area at its placement pitch
+       (64.9 um2). Every device had its own diffusion, the VDDH well was
        12 um wide for 5.3 um of PMOS Activ, and the layout code placed 32
        shapes at fixed coordinates.
      - high
      - ``polsh.row.place_row`` places the kit's PCells so that neighbours
        with equal end strips share them, and joins other strips of one net in
-       Metal1. LSUP_X1 is redrawn with it at 28 sites (90.3 um2), with the
+       Metal1. LSUP_X1 is redrawn with it at 28 sites (90.3 um2, 0.95 and
+       1.39 times the LevelUp's two areas, whose thick-oxide gates are 0.45 um
+       long and not rated for 3.3 V), with the
        pull-downs sharing their VSS strips, the keepers and XOUT_N in one
        diffusion under the six thick PMOS fingers of the other, and the VDDH
        tie in a pocket of the well under the PMOS row. Rule values are read by
@@ -569,3 +572,175 @@ OpenROAD's detailed_route, which left DRC violations on every one.
        a router could have reached. The two-bar case is a known miss in
        ``tests/test_pin_access.py``.
      - The known miss, which fails the test suite if it ever passes.
+
+Review after the compact LSUP_X1
+--------------------------------
+
+LSUP_X1 at 28 sites was tried again as a library user would try it, and a
+probe placed the kit's flip-flops and our cells in one block. The rows below
+are the findings that the TAP repair takes up. DR21 to DR26 and DR29 wait for
+the supply-sequence benches, LSUP_PT_X1, the characteriser and the die, and
+the die's part of DR27 and DR28 waits for release 2. Each has a row in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR27
+     - A block that stacks the kit's rows on ours shares a VSS rail between
+       them. The kit's cells reach 0.15 um of tap Activ past their VSS edge,
+       and TAP's Activ started 0.19 um inside its own, 0.04 um apart against
+       the 0.21 um of Act.b. The platform's KLayout deck flagged every TAP
+       next to a kit row.
+     - medium
+     - TAP's Activ now starts 0.36 um inside its VSS edge, and an added pSD
+       box keeps its implant down to 0.16 um so that it merges with the kit's
+       pSD. We ran the kit's deck on TAP with sg13g2_a21o_1 and
+       sg13g2_dfrbpq_1 mirrored onto its VSS rail, in four placements. The
+       old TAP gave Act.b in each of them and the new one gives nothing.
+     - ``Drawing.check_edges``, which refuses any cell past a VSS-edge limit
+       before it is written, with cases just inside and past each limit in
+       ``tests/test_drawing.py``, and ``tests/test_template.py``, which
+       measures every built cell against the limits.
+   * - DR28
+     - Beyond Activ, the kit's Cont (0.08 um) and pSD (0.18 um) also reach
+       past its VSS edge, so a thin NMOS gate, GatPoly or pSD of ours placed
+       low enough would break Gat.d, Cnt.f, pSD.j or pSD.b against a kit row.
+     - high
+     - The template holds every cell at its VSS edge to Activ at least
+       0.36 um inside, GatPoly 0.22 um, a thin-oxide NMOS gate 0.48 um, and a
+       pSD bottom either at most 0.18 um inside or at least 0.49 um. The
+       limits are the kit's reach plus the rules read by name, and the kit's
+       reach is measured from its GDS by ``python -m polsh kit``
+       (``doc/template.rst``). The die's row regions are not built yet.
+     - ``tests/test_template.py``, which holds the limits to their rule sums
+       and ``KIT_VSS_REACH`` to the measurement in ``tests/test_kit.py``.
+
+Found while taking up that review
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B5
+     - The review quoted the kit's LevelUp as 3.51 by 18.65 um, or 65.5 um2,
+       at its placement pitch. Measured from the kit's GDS, its rail centres
+       are 18.50 um apart and its Activ spans 18.80 um (from -0.15 to
+       18.65 um), so 18.65 um is the top of its Activ above the centre of its
+       lower rail.
+     - low
+     - We quote 64.94 um2, the pitch of 3.51 um times the 18.50 um between
+       its rail centres, which is how our cells are counted, beside its
+       bounding box of 95.19 um2. Both come from ``python -m polsh kit``, and
+       ``doc/lsup_x1_study.rst`` gives them with the 0.45 um length of its
+       thick-oxide gates.
+     - ``tests/test_kit.py``, which holds both areas to a hand calculation.
+   * - B6
+     - The schematic reader did not know the SPICE suffix ``t`` (1e12), so a
+       schematic that used it stopped with an error.
+     - low
+     - The reader scales ``t`` like the other suffixes.
+     - ``tests/test_schematic.py``, one case for each suffix.
+   * - B7
+     - The held-state check of the write bench takes a latch node as held
+       only when it is less than 10% of VDDH from its rail. Turning that
+       into "at most" changes the verdict for a node exactly on the limit,
+       and the stand-in of the bench's tests puts the node near VDDH exactly
+       on 0.9 VDDH at a share of 0.1. The mutation draw below had listed
+       both boundary cases as unable to change behaviour.
+     - low
+     - None in the bench. A test at a share of exactly 0.1 now fails on the
+       node near VDDH.
+     - ``test_wrong_state_exactly_at_the_limit_fails`` in
+       ``tests/test_write_bench.py``, in both orders of the two cells.
+
+Survivors of the mutation draw
+------------------------------
+
+The review's mutation draw changed the project's checks and measurements one
+at a time and ran each module's own tests. Eight of its survivors changed what
+the code does. We applied each change, as the draw's list describes it, to a
+copy of the tree and ran the module's tests there. Each change now fails the
+tests below, which pass on the real code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - change
+     - what it does
+     - tests that fail on it
+   * - ``pin_access.report`` takes column widths with ``min``
+     - rule lines come out shorter than their cells
+     - ``test_every_rule_is_as_wide_as_its_widest_cell``, with the header and
+       a body cell widest in turn
+   * - ``and`` turned to ``or`` in the test for a cell without signal pins
+     - every cell is reported as having none
+     - ``test_only_cells_without_a_signal_pin_are_named_so`` and
+       ``test_only_the_cell_with_supply_pins_alone_has_no_signal_pin``, a
+       library run with LSUP_X1 and the case PA_RAILS
+   * - the error for runs on different Metal2 tracks dropped
+     - runs on different grids are judged together
+     - ``test_runs_on_different_metal2_tracks_stop_the_check``
+   * - ``Device.thick`` returns None
+     - no device is taken as thick oxide
+     - ``test_oxide_follows_the_model``
+   * - the suffix ``g`` scaled by 8e8
+     - a size in ``g`` is read 20% low
+     - ``test_every_spice_suffix_scales_its_number``
+   * - ``Row.bottom`` with ``max``, or returning nothing
+     - a row of unequal devices gives the bottom of its highest Activ
+     - ``test_bottom_of_a_top_aligned_row_is_its_lowest_activ``, with the
+       taller device first and last
+   * - the label probe of the LEF writer grown by 2 database units
+     - a label 2 database units off its metal is taken as on it
+     - ``test_label_two_database_units_off_its_metal_is_refused``
+   * - ``lef.write`` without making its folder
+     - writing into a new folder fails
+     - ``test_write_makes_missing_folders``
+
+Mutants that cannot change behaviour
+------------------------------------
+
+The draw's other survivors are listed here with the reason why no test can
+tell them from the real code. Of the two boundary cases of the write bench,
+one can change behaviour after all, and B7 gives its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - change
+     - why no test can see it
+   * - ``access_points.py`` puts the cells on even rows
+     - Each cell still has a row of its own with an empty row on each side,
+       the Metal2 tracks run over the whole die, and access is judged from
+       the cell's own edges. With the cells from row 0 and from row 2, pin
+       access on the library and on the test cases printed the same lines
+       and wrote the same tables as the real code.
+   * - ``or`` for ``and`` in the spacing-table lookup of ``access_points.py``
+     - Only Metal2 fences a wire, and Metal2 in the platform's tech LEF is a
+       routing layer with a spacing table, so both forms take the same
+       branch for it. The records of all 56 runs on the library and the test
+       cases came out byte for byte the same.
+   * - the default time-out of ``spice.run``, 120 s
+     - Every deck that we run ends within seconds, so any time-out well above
+       that gives the same outcome. The time-out only guards against a hung
+       ngspice.
+   * - "less than" turned into "at most" where the write bench compares a
+       node with 10% of VDDH
+     - It changes the verdict only for a node exactly on 0.1 VDDH. On the
+       stand-in at a share of 0.1, ngspice solves that node 5.6e-17 V below
+       0.1 VDDH, so both forms hold it. We tried no other share.

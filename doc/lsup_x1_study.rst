@@ -390,6 +390,18 @@ We ran ``.venv/bin/python study/lsup_x1/run.py``, ``.venv/bin/python study/lsup_
 On the extraction, the nominal write figures are unchanged within 0.1 mV, and the mean plus three sigma moved from 0.9503 V to 0.9520 V, as given above.
 No figure moved past a limit.
 
+Area
+~~~~
+
+LSUP_X1 is 28 sites, 13.44 by 6.72 um, which is 90.32 um2 between its rail centres.
+The kit's sg13g2_LevelUp can be counted in two ways, and we give both.
+Its bounding box, which includes its well margins, is 4.75 by 20.04 um, or 95.19 um2.
+In sg13g2_GateDecode the kit places two of them side by side at a pitch of 3.51 um, and the centres of its rails are 18.50 um apart, so at that pitch it takes 64.94 um2, counted as we count our own cells.
+Its Activ spans 18.80 um, which would make 65.99 um2.
+LSUP_X1 is therefore 0.95 times the LevelUp's bounding box and 1.39 times its placed area.
+Note that the LevelUp's six thick-oxide gates are 0.45 um long, shorter than the 0.6 um for NMOS and 0.5 um for PMOS that the process specification rates for 3.3 V, which every thick-oxide device of LSUP_X1 keeps.
+These figures were measured from the kit's GDS by ``.venv/bin/python -m polsh kit``.
+
 Margins
 -------
 
