@@ -91,8 +91,7 @@ def test_vss_limits_with_a_garbled_rule_are_refused():
 
 
 def layer(layout: db.Layout, name: str) -> db.Region:
-    index = layout.find_layer(*devices.layer_map()[name])
-    return db.Region() if index is None else db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return devices.region(layout, layout.top_cell(), devices.layer_map()[name])
 
 
 def bottom(region: db.Region) -> float:

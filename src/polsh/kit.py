@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .devices import layer_map
+from .devices import layer_map, region
 
 KIT = "ihp-sg13g2"
 STDCELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -94,10 +94,7 @@ def layer_index(layout: db.Layout, name: str):
 
 
 def shapes(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
-    index = layer_index(layout, name)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
+    return region(layout, cell, layer_map()[name])
 
 
 def needed(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
