@@ -15,7 +15,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # which is where a site installs its own authority
 export UV_SYSTEM_CERTS = 1
 
-.PHONY: all setup cells pin-access signoff test clean
+.PHONY: all setup cells pin-access extract liberty verilog signoff test clean
 
 all: signoff
 
@@ -40,10 +40,21 @@ cells: setup
 pin-access: setup
 	$(PYTHON) -m polsh pin-access
 
-signoff: cells pin-access
+extract: cells
+	signoff extract signoff/polsh.toml
+
+# Each step reads what the one before it wrote, and make signoff runs them in order
+liberty: setup
+	$(PYTHON) -m polsh characterise
+
+verilog: setup
+	$(PYTHON) -m polsh verilog
+
+signoff: cells pin-access extract liberty verilog
 	signoff run signoff/polsh.toml
 
-test: setup
+# The second-way tests simulate the extracted netlists
+test: extract
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -57,7 +57,7 @@ First review
      - The static limit is 100 nA at -40 and 27 C and 1 uA at 125 C for X1
        cells, four times that for X4 cells.
      - The LSUP_X1 static rows in ``signoff/polsh.toml``, which wait for the
-       bench.
+       bench, and the ISOLO_X1 static rows, which pass at nine points.
    * - DR5
      - OUTP and OUTN never reach 20% or 80% of a supply, so measures on
        supply fractions give no figure.
@@ -84,7 +84,8 @@ First review
        fails the static rows of a correct cell.
      - low
      - The input source swings from 0 to the corner's VDD.
-     - The LSUP_X1 schematic study. The benches follow the same rule.
+     - The LSUP_X1 schematic study. The benches follow the same rule, and the
+       ISOLO_X1 clamp bench holds ISO and A at the corner's VDD.
    * - DR9
      - LSUP_X1 and LSDN_X1 both compute X = A, so a ring of such pairs cannot
        oscillate.
@@ -145,7 +146,7 @@ simulated when they were raised.
      - medium
      - A fourth Liberty at ss, -40 C and VDD 1.08 V is characterised, and the
        datasheet tells users to include it in setup analysis.
-     - Not built yet (characteriser).
+     - Not built yet. The characteriser makes the three locked corners only.
    * - S5
      - The die is accepted without the density rules and no step makes fill,
        so a die can pass here and fail at shuttle submission.
@@ -304,18 +305,21 @@ models and on the extracted layout. The runs were not kept in the repository.
        slow points, and the Liberty's slew index reaches that far.
      - low
      - The datasheet and Liberty give a largest input slew of about 1.2 ns.
-     - Not built yet (characteriser and datasheet).
+     - The Liberty gives 1.0 ns, the largest slew of its index, as each
+       input's ``max_transition``. The datasheet is not written yet.
    * - L4
      - At 100 fF the X1 output misses 2.0 ns at ss and 125 C.
      - low
      - The datasheet and Liberty give a largest load, from the
        characterisation.
-     - Not built yet (characteriser and datasheet).
+     - The Liberty gives 50 fF, the largest load of its index, as each
+       output's ``max_capacitance``. The datasheet is not written yet.
    * - L5
      - A loaded its driver with about 16 fF, six times an inv_1 input.
      - low
      - The fix of L1 brings it to about 2.6 fF.
-     - The Liberty pin capacitance, when characterised.
+     - The Liberty gives 3.0 fF for A of the resized cell at typ, and
+       signoff's arcs check simulates it again.
    * - L6
      - With VDDH up first and VDD ramping, each cell drew 140 to 260 uA while
        VDD passed 0.7 to 1.0 V, and XLOAD's gate reached up to 3.61 V at the
@@ -744,3 +748,49 @@ one can change behaviour after all, and B7 gives its test.
      - It changes the verdict only for a node exactly on 0.1 VDDH. On the
        stand-in at a share of 0.1, ngspice solves that node 5.6e-17 V below
        0.1 VDDH, so both forms hold it. We tried no other share.
+
+ISOLO_X1 and the characteriser
+------------------------------
+
+DR26 is taken up with the characteriser, except for LSDN_X1, which is drawn
+with wave 2. The other rows were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR26
+     - The Liberty power attributes are read by OpenSTA and Yosys without a
+       word, and neither they nor signoff judges them, so a
+       ``power_down_function`` that names no pin of the cell or does not
+       parse would read clean.
+     - medium
+     - A test holds every name in these attributes to a ``pg_pin`` of the
+       cell with a ``voltage_map`` entry, and each cell's expression to the
+       one in the plan.
+     - ``tests/test_liberty.py`` at the three corners, for LSUP_X1 and
+       ISOLO_X1, with a case for each wrong attribute. LSDN_X1 is not drawn
+       yet.
+   * - B8
+     - Our first Liberty summed the leakage of the supplies alone. Signoff's
+       arcs check sums every source, so at the fast corner with A high it
+       found 110.8 pW in ngspice where LSUP_X1's file gave 81.3 pW. The
+       difference is the gate leakage fed by the source that holds A.
+     - low
+     - The characteriser counts the sources that hold the inputs too.
+     - Signoff's arcs check, which now finds the same figure as the file in
+       every state at the three corners, and ``tests/test_second_way.py``.
+   * - B9
+     - A fault is no catch if its run crashes (DR6). The ISOLO_X1 fault swaps
+       A and ISO in the schematic and in the layout together, so LVS still
+       passes and only the function changes.
+     - low
+     - The fault was run once, and ``report.json`` shows logic failing with a
+       figure: after A rises with ISO low, X stays at 0.000 V where the
+       model says 1.
+     - The ``isolo_swap`` [[fault]] entry, in every signoff run.

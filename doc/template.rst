@@ -19,10 +19,19 @@ Rows are flipped in a block, so a rail is shared with the row above or below.
 A cell that does not use VDD still carries its rail, and the rail is a port of
 the schematic with nothing attached.
 
-TAP and LSUP_X1 both fit the 16-track height, so the height was not grown.
-LSUP_X1 fits with little to spare. Its pull-downs of 2.5 um fingers sit at the
-bottom, and the thick-oxide PMOS and the VDD well above them must keep NW.d1
-(0.62 um) from their Activ, which leaves the pull-downs 0.01 um to spare.
+TAP, LSUP_X1 and ISOLO_X1 all fit the 16-track height, so the height was not
+grown. LSUP_X1 fits with little to spare. Its pull-downs of 2.5 um fingers sit
+at the bottom, and the thick-oxide PMOS and the VDD well above them must keep
+NW.d1 (0.62 um) from their Activ, which leaves the pull-downs 0.01 um to spare.
+
+ISOLO_X1 fits with room to spare. Its four PMOS share diffusion in one row of
+2.34 um, which sits under the well tie and the VDD rail, and with NW.c
+(0.31 um) and the NWell inset on both sides the row needs 4.76 um. That sets
+the width at 10 sites (4.80 um). The NMOS row lies 1.32 um above the VSS edge,
+over the pin bars of X, A and ISO, and is placed so that the X strips and the
+gates of A, ISO_N and ISO line up with the PMOS ones. The NAND and ISO_N wiring
+between the rows needs 1.06 um of the 1.77 um gap. No Metal2 is drawn, so each
+pin can leave upwards or downwards.
 
 Reserved Metal3 tracks
 ----------------------

@@ -4,11 +4,12 @@ import shutil
 from pathlib import Path
 
 from . import lef, ports, schematic, template
-from .layouts import lsup, tap
+from .layouts import isolation, lsup, tap
 
 FAMILIES = {
     "TAP": tap,
     "LSUP_X1": lsup,
+    "ISOLO_X1": isolation,
 }
 
 def build(cell: str, root: Path = Path(".")) -> Path:
@@ -31,11 +32,13 @@ def build_all(cells, root: Path = Path(".")) -> None:
 
 
 def commit_views(root: Path = Path(".")) -> None:
-    """Copies the freshly built LEF files and the pin-access report over the committed ones."""
-    (root / "lef").mkdir(exist_ok=True)
-    for path in sorted((root / "build" / "lef").glob("*.lef")):
-        shutil.copy(path, root / "lef" / path.name)
-        print(f"lef/{path.name}")
+    """Copies the freshly built LEF, Liberty and Verilog files and the pin-access report over the
+    committed ones."""
+    for folder, pattern in (("lef", "*.lef"), ("lib", "*.lib"), ("verilog", "*.v")):
+        (root / folder).mkdir(exist_ok=True)
+        for path in sorted((root / "build" / folder).glob(pattern)):
+            shutil.copy(path, root / folder / path.name)
+            print(f"{folder}/{path.name}")
     report = root / "build" / "pin_access" / "pin_access.rst"
     if report.is_file():
         shutil.copy(report, root / "doc" / report.name)

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import devices, template
+from .rules import rule
 from .template import Frame
 
 # Cut sizes and the enclosures we draw, which include the rules' endcaps
@@ -232,3 +233,12 @@ class Drawing:
         options.format = "GDS2"
         self.layout.write(str(path), options)
         return path
+
+
+def centre(box: db.DBox) -> float:
+    return (box.left + box.right) / 2
+
+
+def poly_pad_half() -> float:
+    """Half the side of a poly pad that encloses a contact by Cnt.d."""
+    return CONT / 2 + rule("Cnt.d")

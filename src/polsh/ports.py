@@ -47,6 +47,8 @@ CELLS = {
     "TAP": Declaration("CORE WELLTAP", {"VDD": POWER_RAIL, "VSS": GROUND_RAIL}),
     "LSUP_X1": Declaration("CORE", {"A": INPUT, "X": OUTPUT, "VDD": POWER_RAIL, "VDDH": POWER,
                                     "VSS": GROUND_RAIL}),
+    "ISOLO_X1": Declaration("CORE", {"A": INPUT, "ISO": INPUT, "X": OUTPUT, "VDD": POWER_RAIL,
+                                     "VSS": GROUND_RAIL}),
 }
 
 

@@ -50,20 +50,20 @@ def standalone(deck: str, process: str, temp: float, params: dict, includes) -> 
     return "\n".join([title, *header(process, temp, params, includes), body])
 
 
-def run(deck: str, folder, timeout: float = 120) -> str:
-    """Runs a deck in batch mode and returns what ngspice printed."""
+def run(deck: str, folder, timeout: float = 120, name: str = "bench") -> str:
+    """Runs a deck in batch mode as NAME.sp and returns what ngspice printed, which is kept in NAME.log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "bench.sp").write_text(deck)
+    (folder / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"ngspice ran past {timeout} s in {folder}") from error
     output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
+    (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
     errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]

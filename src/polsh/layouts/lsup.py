@@ -12,7 +12,7 @@ import math
 
 import klayout.db as db
 
-from ..drawing import CONT, Drawing
+from ..drawing import CONT, Drawing, centre, poly_pad_half
 from ..row import bridge, place_row, reach, well
 from ..rules import rule
 from ..template import HEIGHT, NWELL_INSET, RAIL_WIDTH, THICK_OXIDE_INSET, TIE_WIDTH, Frame, strip_y
@@ -233,15 +233,6 @@ def draw(schematic) -> Drawing:
     drawing.port("A", 1, input_pin)
     drawing.port("X", 1, output_pin)
     return drawing
-
-
-def centre(box: db.DBox) -> float:
-    return (box.left + box.right) / 2
-
-
-def poly_pad_half() -> float:
-    """Half the side of a poly pad that encloses a contact by Cnt.d."""
-    return CONT / 2 + rule("Cnt.d")
 
 
 def pad_on_poly(drawing: Drawing, x: float, y: float) -> db.DBox:

@@ -1,6 +1,6 @@
 # POLSH
 
-POLSH is a library of level-shifter and isolation cells for the IHP SG13G2 process. Every cell is generated from source. A hand-written SPICE schematic in `cells/` gives the devices and their sizes, a Python layout module in `src/polsh/layouts/` places the kit's SG13_dev PCells on our row template and wires them, and the package writes the LEF abstract from the finished layout. The direction and use of each port, and the cell's LEF class, are declared once in `src/polsh/ports.py`, and a new cell must have its entry there before it can be built. The kit's DRC and LVS and the rest of the sign-off are judged by `signoff`.
+POLSH is a library of level-shifter and isolation cells for the IHP SG13G2 process. Every cell is generated from source. A hand-written SPICE schematic in `cells/` gives the devices and their sizes, a Python layout module in `src/polsh/layouts/` places the kit's SG13_dev PCells on our row template and wires them, and the package writes the LEF abstract from the finished layout. The package's characteriser simulates the netlist that `signoff extract` writes and makes a Liberty file for each corner in `lib/`, and a Verilog model of each cell in `verilog/` is written from the typical Liberty. The direction and use of each port, and the cell's LEF class, are declared once in `src/polsh/ports.py`, and a new cell must have its entry there before it can be built. The kit's DRC and LVS and the rest of the sign-off are judged by `signoff`.
 
 The cells built so far are listed below. The plan's other cells, views and benches are rows of `signoff/pending`.
 
@@ -8,8 +8,9 @@ The cells built so far are listed below. The plan's other cells, views and bench
 |---|---|---|---|
 | TAP | substrate tie | VDD, VSS | 1.44 by 6.72 |
 | LSUP_X1 | X = A, 1.2 V to 3.3 V, cross-coupled with keepers | VDD, VDDH, VSS | 13.44 by 6.72 |
+| ISOLO_X1 | X = A & !ISO, holds X low while ISO is high | VDD, VSS | 4.80 by 6.72 |
 
-The row template is described in `doc/template.rst`, the sizing of LSUP_X1 in `doc/lsup_x1_study.rst`, and the design review in `doc/design_review.rst`.
+The row template is described in `doc/template.rst`, the sizing of LSUP_X1 in `doc/lsup_x1_study.rst`, the characterisation and the timing views in `doc/characterisation.rst`, and the design review in `doc/design_review.rst`.
 
 ## Commands
 
@@ -17,10 +18,10 @@ Two commands do everything, and each sets up its own Python environment on a fre
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds every cell's layout and LEF into `build/`, checks pin access, then runs `signoff run signoff/polsh.toml` |
-| `make test` | runs the package's tests with pytest |
+| `make signoff` | builds every cell's layout and LEF into `build/`, checks pin access, extracts the netlists, characterises the cells and writes the Verilog models, then runs `signoff run signoff/polsh.toml` |
+| `make test` | builds the layouts and extracts their netlists, which some tests simulate, then runs the package's tests with pytest |
 
-`make setup` alone makes the virtual environment `.venv` from the machine's Python 3.12 with uv, from the pinned `requirements.lock`, and then installs ihp-gdsfactory 2.0.1 without its dependencies. `make cells` rebuilds the layouts and LEFs only. `make pin-access` places every row cell at each offset of the platform's Metal2 tracks and fails if a signal pin cannot be reached at one of them (see `doc/template.rst`). `.venv/bin/python -m polsh views` copies the built LEFs over the committed ones in `lef/`, and the pin-access table over `doc/pin_access.rst`. `.venv/bin/python -m polsh kit` prints figures of the kit's own cells measured from its GDS, which the template and the docs quote: how far its standard cells reach past their VSS edge, and the size, pitch and gate lengths of sg13g2_LevelUp.
+`make setup` alone makes the virtual environment `.venv` from the machine's Python 3.12 with uv, from the pinned `requirements.lock`, and then installs ihp-gdsfactory 2.0.1 without its dependencies. `make cells` rebuilds the layouts and LEFs only. `make extract` runs `signoff extract`, `make liberty` (`python -m polsh characterise`) writes `build/lib/polsh_typ.lib`, `polsh_slow.lib` and `polsh_fast.lib` and prints how long it took, and `make verilog` writes `build/verilog/CELL.v` from the typical one. `make pin-access` places every row cell at each offset of the platform's Metal2 tracks and fails if a signal pin cannot be reached at one of them (see `doc/template.rst`). `.venv/bin/python -m polsh views` copies the built LEF, Liberty and Verilog files over the committed ones in `lef/`, `lib/` and `verilog/`, and the pin-access table over `doc/pin_access.rst`. `.venv/bin/python -m polsh kit` prints figures of the kit's own cells measured from its GDS, which the template and the docs quote: how far its standard cells reach past their VSS edge, and the size, pitch and gate lengths of sg13g2_LevelUp.
 
 ## Sign-off
 
@@ -33,9 +34,9 @@ Two commands do everything, and each sets up its own Python environment on a fre
 | Python 3.12 and uv | the package and its tests |
 | KLayout 0.30 (the `klayout` Python module) | drawing the layouts |
 | IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | PCells, layer map, models, DRC and LVS decks |
-| ngspice 45 | the schematic study and the benches |
+| ngspice 45 | the schematic study, the benches and the characteriser |
 | OpenROAD, with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) | the pin-access check |
 | signoff, with Magic, Netgen and KLayout | sign-off |
 | GNU make | the two commands above |
 
-Continuous integration runs `.ci/run`, which installs what it needs, rebuilds every cell, checks pin access, runs the sign-off and the tests, and prints `signoff/pending` and the time of each step.
+Continuous integration runs `.ci/run`, which installs what it needs, rebuilds every cell, checks pin access, extracts and characterises the cells, writes the Verilog models, runs the sign-off and the tests, and prints `signoff/pending` and the time of each step.
