@@ -33,6 +33,11 @@ gates of A, ISO_N and ISO line up with the PMOS ones. The NAND and ISO_N wiring
 between the rows needs 1.06 um of the 1.77 um gap. No Metal2 is drawn, so each
 pin can leave upwards or downwards.
 
+ISOLO_X1 takes 32.3 um2, three times the 10.9 um2 of the kit's
+sg13g2_and2_1, which computes the same kind of function on 3.78 um rows. Most
+of the difference is the 16-track height and the NWell inset on both sides.
+Two rows of PMOS might save two sites, which we have not tried.
+
 Reserved Metal3 tracks
 ----------------------
 

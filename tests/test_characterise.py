@@ -152,3 +152,10 @@ def test_a_corner_without_its_supply_is_refused():
     corner = {**TYPICAL, "params": {}}
     with pytest.raises(library.LibraryError, match="sets no vddh"):
         characterise.levels("LSUP_X1", corner)
+
+
+def test_a_netlist_with_other_ports_is_refused(tmp_path):
+    netlist = tmp_path / "LSUP_X1.spice"
+    netlist.write_text((CASES / "characterise_follower.spice").read_text().replace("VDDH VSS\n", "VDDF VSS\n", 1))
+    with pytest.raises(CharacteriseError, match="where A X VDD VDDH VSS are declared"):
+        characterise.measure_leakage(workers(tmp_path), "LSUP_X1", netlist, TYPICAL, {"A": True}, "ports")

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import library, logic, spice
+from . import library, logic, ports, spice
 
 # Slew thresholds as shares of a pin's own supply
 SLEW_LOW = 0.2
@@ -144,6 +144,10 @@ def levels(cell: str, corner: dict) -> dict:
 def circuit(cell: str, netlist: Path, corner: dict, held: dict) -> list:
     """Supplies, held inputs and the cell, with a source V<PIN> on every input."""
     order = netlist_ports(netlist, cell)
+    declared = ports.declaration(cell).ports
+    if sorted(order) != sorted(declared):
+        raise CharacteriseError(f"{netlist}: {cell} has ports {' '.join(order)}, "
+                                f"where {' '.join(declared)} are declared")
     level = levels(cell, corner)
     lines = [*model_lines(corner), f".include {Path(netlist).resolve()}"]
     for supply in library.supplies(cell):
