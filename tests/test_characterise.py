@@ -159,3 +159,16 @@ def test_a_netlist_with_other_ports_is_refused(tmp_path):
     netlist.write_text((CASES / "characterise_follower.spice").read_text().replace("VDDH VSS\n", "VDDF VSS\n", 1))
     with pytest.raises(CharacteriseError, match="where A X VDD VDDH VSS are declared"):
         characterise.measure_leakage(workers(tmp_path), "LSUP_X1", netlist, TYPICAL, {"A": True}, "ports")
+
+
+def test_the_level_shifter_ranges_follow_its_pins():
+    assert library.level_supply("LSUP_X1", "INPUT") == "VDD"
+    assert library.level_supply("LSUP_X1", "OUTPUT") == "VDDH"
+
+
+def test_inputs_on_two_supplies_give_no_single_range(monkeypatch):
+    mixed = library.Model(functions={"X": "A & !ISO"}, levels={"A": "VDD", "ISO": "VSS", "X": "VDD"},
+                          power_down="!VDD + VSS")
+    monkeypatch.setitem(library.MODELS, "ISOLO_X1", mixed)
+    with pytest.raises(library.LibraryError, match="follow 2 supplies"):
+        library.level_supply("ISOLO_X1", "INPUT")

@@ -89,8 +89,8 @@ def cell_group(cell: str, result: characterise.Result, area: float, corner_list:
         leakages = [result.leakage[key]["power_nw"] for key in sorted(result.leakage)]
         lines.append(f"  cell_leakage_power : {number(sum(leakages) / len(leakages))};")
     if model.level_shifter:
-        low_in, high_in = voltage_range(model.ranges["input"], corner_list)
-        low_out, high_out = voltage_range(model.ranges["output"], corner_list)
+        low_in, high_in = voltage_range(library.level_supply(cell, "INPUT"), corner_list)
+        low_out, high_out = voltage_range(library.level_supply(cell, "OUTPUT"), corner_list)
         lines += ["  is_level_shifter : true;", f"  level_shifter_type : {model.level_shifter};",
                   f"  input_voltage_range ({number(low_in)}, {number(high_in)});",
                   f"  output_voltage_range ({number(low_out)}, {number(high_out)});"]

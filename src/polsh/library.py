@@ -1,6 +1,6 @@
 """What the Liberty and Verilog views say about each cell beyond its measured tables."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from . import logic, ports
 
@@ -31,13 +31,12 @@ class Model:
     level_shifter: str = ""
     isolation: tuple = ()
     area_only: bool = False
-    ranges: dict = field(default_factory=dict)
 
 
 MODELS = {
     "TAP": Model(functions={}, levels={}, power_down="", area_only=True),
     "LSUP_X1": Model(functions={"X": "A"}, levels={"A": "VDD", "X": "VDDH"}, power_down="!VDD + !VDDH + VSS",
-                     level_shifter="LH", ranges={"input": "VDD", "output": "VDDH"}),
+                     level_shifter="LH"),
     "ISOLO_X1": Model(functions={"X": "A & !ISO"}, levels={"A": "VDD", "ISO": "VDD", "X": "VDD"},
                       power_down="!VDD + VSS", isolation=("ISO", "A")),
 }
@@ -63,6 +62,14 @@ def supplies(cell: str) -> list:
 def signal_pins(cell: str, direction: str) -> list:
     return [pin for pin, port in ports.declaration(cell).ports.items()
             if port.use == "SIGNAL" and port.direction == direction]
+
+
+def level_supply(cell: str, direction: str) -> str:
+    """The one supply that the levels of all the cell's inputs, or all its outputs, follow."""
+    found = {model(cell).levels[pin] for pin in signal_pins(cell, direction)}
+    if len(found) != 1:
+        raise LibraryError(f"{cell}: the {direction.lower()} pins follow {len(found)} supplies, not one")
+    return found.pop()
 
 
 def voltage(supply: str, corner: dict) -> float:
