@@ -15,7 +15,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # which is where a site installs its own authority
 export UV_SYSTEM_CERTS = 1
 
-.PHONY: all setup cells pin-access extract liberty verilog signoff test clean
+.PHONY: all setup cells pin-access extract liberty verilog block signoff test clean
 
 all: signoff
 
@@ -50,7 +50,23 @@ liberty: setup
 verilog: setup
 	$(PYTHON) -m polsh verilog
 
-signoff: cells pin-access extract liberty verilog
+# The routed block, on a copy of the platform that the flow may write beside. The flow is
+# given a clean MAKEFLAGS so that none of our variables reach it.
+BLOCK = build/block
+FLOW_RESULTS = $(BLOCK)/flow/results/ihp-sg13g2/polsh_block/base
+
+block: setup
+	$(PYTHON) -m polsh block --output $(BLOCK)/polsh_block.v
+	rm -rf $(BLOCK)/platform $(BLOCK)/flow $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds
+	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK)/platform
+	MAKEFLAGS= make --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk finish \
+		> $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; exit 1; }
+	grep -h "Number of violations" $(BLOCK)/flow/logs/ihp-sg13g2/polsh_block/base/5_2_route.log | tail -1
+	grep -h "Total wire length =" $(BLOCK)/flow/logs/ihp-sg13g2/polsh_block/base/5_2_route.log | tail -1
+	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(BLOCK)/
+	$(PYTHON) -m polsh block-report
+
+signoff: cells pin-access extract liberty verilog block
 	signoff run signoff/polsh.toml
 
 # The second-way tests simulate the extracted netlists

@@ -514,8 +514,10 @@ and the pin-access check settle.
        unflipped row, 0.96 um apart and 0.32 um wide, and mirror onto the
        same grid in a flipped row. LSUP_X1 draws its VDDH pin there.
      - ``tests/test_template.py`` holds the positions and their flipped
-       images to the grid. The routed block, which reports the Metal3 tracks
-       that the straps leave free, is not built yet.
+       images to the grid. The routed block (``make block``, judged by
+       signoff's ``routed`` check) puts VDDH on its track in every row, and
+       ``doc/block_floorplan.rst`` gives 13 of each row's 14 Metal3 tracks
+       free with VDDH alone, as a hand count gives.
    * - DR17
      - Sizing, a write bench, a row routine, a full re-layout, a pin-access
        harness, rules by name and a clean-up made one work item far over three
@@ -794,3 +796,54 @@ with wave 2. The other rows were found while building.
        figure: after A rises with ISO low, X stays at 0.000 V where the
        model says 1.
      - The ``isolo_swap`` [[fault]] entry, in every signoff run.
+
+The routed block
+----------------
+
+These were found while building the routed block of ``doc/routed_block.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B10
+     - OpenROAD's pdngen trims a Metal3 strap to the outermost Metal4 stripe
+       of its net. In the first block the VDDH straps ran only from 20.66 to
+       42.50 um across rows of 2.40 to 51.36 um, so a shifter placed beyond
+       them would have had its VDDH pin open.
+     - high
+     - The straps run to the edge of the block.
+     - Signoff's LVS of the block, and the floorplan report, which takes a
+       strap only where it spans the whole row and fails on a row without
+       one.
+   * - B11
+     - The library holds no buffer, and ORFS's resizer stops with RSZ-0022
+       when it finds none. With the kit's cells loaded for it, the flow
+       buffered every port with kit cells.
+     - medium
+     - The kit's cells stay loaded, ports are not buffered, and only our GDS
+       is merged. The floorplan report fails on any cell that is not ours.
+     - ``tests/test_block.py``, with a kit buffer in the records.
+   * - B12
+     - The platform's ``config.mk`` sets ``PLACE_SITE`` without ``?=``, and
+       ORFS reads our cell LEFs in name order, before the site LEF that they
+       name. Either left every cell without a site.
+     - low
+     - ``block/config.mk`` overrides the site and lists the site LEF first.
+     - ``make block`` in CI.
+   * - B13
+     - OpenROAD's tapcell places TAP in a checkerboard, so in an inner row
+       the first TAP sits up to 27.36 um from the row's start, and the
+       nearest ties of that stretch are in the rows above and below. The
+       template's "a TAP at least every 28 um of row" is met, but its 14 um
+       to the next tie holds only with the neighbouring rows counted.
+     - low
+     - tapcell is given a distance of 14 um, which puts TAPs 28 um apart in
+       a row. The report fails on a row with more than 28 um without a TAP.
+     - The floorplan report, and the kit's LU.b in the DRC of signoff's
+       ``routed`` check.

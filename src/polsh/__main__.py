@@ -4,7 +4,7 @@ import argparse
 import time
 from pathlib import Path
 
-from . import build, characterise, kit, pin_access, verilog
+from . import block, build, characterise, kit, pin_access, verilog
 
 
 def main(argv=None) -> None:
@@ -24,6 +24,13 @@ def main(argv=None) -> None:
     verilog_command.add_argument("--configuration", type=Path, default=Path("signoff/polsh.toml"))
     verilog_command.add_argument("--liberty", type=Path, default=Path("build/lib/polsh_typ.lib"))
     verilog_command.add_argument("--output", type=Path, default=Path("build/verilog"))
+    block_command = commands.add_parser("block", help="structural netlist of the routed block from the cell list")
+    block_command.add_argument("--configuration", type=Path, default=Path("signoff/polsh.toml"))
+    block_command.add_argument("--output", type=Path, default=Path("build/block/polsh_block.v"))
+    report_command = commands.add_parser("block-report", help="rows, straps and TAPs of the routed block")
+    report_command.add_argument("--configuration", type=Path, default=Path("signoff/polsh.toml"))
+    report_command.add_argument("--database", type=Path, default=Path("build/block/6_final.odb"))
+    report_command.add_argument("--output", type=Path, default=Path("build/block/block_floorplan.rst"))
     arguments = parser.parse_args(argv)
     if arguments.command == "build":
         build.build_all(arguments.cells or list(build.FAMILIES))
@@ -54,6 +61,16 @@ def main(argv=None) -> None:
             raise SystemExit(f"verilog: {error}") from None
         for path in written:
             print(path)
+    elif arguments.command == "block":
+        try:
+            print(block.write_netlist(arguments.configuration, arguments.output))
+        except (block.BlockError, ValueError) as error:
+            raise SystemExit(f"block: {error}") from None
+    elif arguments.command == "block-report":
+        try:
+            raise SystemExit(block.main(arguments.configuration, arguments.database, arguments.output))
+        except block.BlockError as error:
+            raise SystemExit(f"block: {error}") from None
     else:
         build.commit_views()
 

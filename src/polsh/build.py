@@ -32,14 +32,19 @@ def build_all(cells, root: Path = Path(".")) -> None:
 
 
 def commit_views(root: Path = Path(".")) -> None:
-    """Copies the freshly built LEF, Liberty and Verilog files and the pin-access report over the
-    committed ones."""
+    """Copies the freshly built LEF, Liberty and Verilog files, the block's netlist and the
+    pin-access and block reports over the committed ones."""
     for folder, pattern in (("lef", "*.lef"), ("lib", "*.lib"), ("verilog", "*.v")):
         (root / folder).mkdir(exist_ok=True)
         for path in sorted((root / "build" / folder).glob(pattern)):
             shutil.copy(path, root / folder / path.name)
             print(f"{folder}/{path.name}")
-    report = root / "build" / "pin_access" / "pin_access.rst"
-    if report.is_file():
-        shutil.copy(report, root / "doc" / report.name)
-        print(f"doc/{report.name}")
+    for report in (root / "build" / "pin_access" / "pin_access.rst", root / "build" / "block" / "block_floorplan.rst"):
+        if report.is_file():
+            shutil.copy(report, root / "doc" / report.name)
+            print(f"doc/{report.name}")
+    netlist = root / "build" / "block" / "polsh_block.v"
+    if netlist.is_file():
+        (root / "block").mkdir(exist_ok=True)
+        shutil.copy(netlist, root / "block" / netlist.name)
+        print(f"block/{netlist.name}")
