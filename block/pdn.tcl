@@ -14,7 +14,7 @@ proc block_has_pin { name } {
   return 0
 }
 
-# Supplies that the placed cells use
+# Supplies that the block's cells use
 set straps {}
 foreach {net offset} $reserved_tracks {
   if { [block_has_pin $net] } {
