@@ -847,3 +847,73 @@ These were found while building the routed block of ``doc/routed_block.rst``.
        a row. The report fails on a row with more than 28 um without a TAP.
      - The floorplan report, and the kit's LU.b in the DRC of signoff's
        ``routed`` check.
+
+The benches and the stress monitor
+----------------------------------
+
+These were found while building the transient benches, their measurement code
+and the stress monitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B14
+     - Static current taken as the mean supply current over the last 10% of
+       a transient hold read -3.9 to +24.5 nA on the extracted cells at the
+       typical corner, and still about 0.02 nA either side of zero after the
+       windows were narrowed, while the leakage itself is 0.01 to 3 nA.
+       signoff fails a figure that meets a lone maximum only by being
+       negative.
+     - medium
+     - Each bench takes two operating points, with the input held low and
+       held high, and the static currents come from those.
+     - ``tests/test_measure.py``, against V/R in both orders.
+   * - B15
+     - With ngspice's default trtol of 7, the points near a fast turning
+       point lay up to 25 ps apart. LSUP_X1's latch peaks read 31 mV below a
+       run with 2 ps steps, and the toggle rate of an RC stand-in read 1% low.
+     - medium
+     - The transient benches set trtol to 1, beside reltol of 1e-4 and a
+       largest step of 100 ps.
+     - ``tests/test_benches.py``, where the RC stand-in's rate lands in its
+       bracket around the hand value.
+   * - B16
+     - A transient that ngspice stops short leaves the previous plot
+       current. On a stand-in that stopped four toggle steps early, the deck
+       printed 869 MHz where the rate was about 4960 MHz.
+     - medium
+     - Each transient's last time point is compared with its stop time, and
+       a run that stopped short gives no figure.
+     - ``tests/test_benches.py``, with stand-ins that stop the 10 MHz run and
+       a toggle step.
+   * - B17
+     - ``signoff extract`` does not find the schematic of sg13g2_LevelUp in
+       sg13g2_io, so the kit's LevelUp cannot be simulated after extraction
+       as our cells are.
+     - low
+     - ``python -m polsh compare`` runs the same benches on the kit's own
+       netlists of sg13g2_LevelUp and sg13g2_inv_1, and on LSUP_X1's
+       schematic as well as its extraction, so that one column compares like
+       with like.
+     - ``doc/comparison.rst``.
+   * - B18
+     - The stress monitor refuses sg13g2_LevelUp, whose thick-oxide devices
+       are 0.45 um long, under the lengths the process specification rates
+       for 3.3 V (DR1).
+     - low
+     - The comparison gives no stress figure for the kit's cells.
+     - ``tests/test_stress.py``, with a thick PMOS of 0.45 um.
+   * - B19
+     - A raw file written with ``set appendwrite`` holds several plots, and
+       spicelib reads the first alone, so later transients would be missed
+       by the monitor.
+     - low
+     - ``polsh.waves.read_raw`` refuses a file with more than one plot.
+     - ``tests/test_stress.py``.
+

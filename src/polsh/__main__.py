@@ -1,10 +1,14 @@
 """Command line of the package."""
 
 import argparse
+import os
 import time
 from pathlib import Path
 
-from . import block, build, characterise, kit, pin_access, verilog
+from . import block, build, characterise, compare, kit, measure, pin_access, spice, stress, verilog, waves
+
+# What a bench run, its measurement or its stress monitor raises when it cannot give a figure
+RUN_ERRORS = (measure.MeasureError, stress.StressError, waves.WaveError, spice.SimulationError)
 
 
 def main(argv=None) -> None:
@@ -31,6 +35,15 @@ def main(argv=None) -> None:
     report_command.add_argument("--configuration", type=Path, default=Path("signoff/polsh.toml"))
     report_command.add_argument("--database", type=Path, default=Path("build/block/6_final.odb"))
     report_command.add_argument("--output", type=Path, default=Path("build/block/block_floorplan.rst"))
+    post_command = commands.add_parser("post", help="figures and oxide stress of a transient bench run, after signoff's run")
+    post_command.add_argument("cell")
+    post_command.add_argument("--folder", type=Path, help="the run folder, by default $SIGNOFF_DIR")
+    stress_command = commands.add_parser("stress", help="oxide stress of every MOSFET of a deck over its raw files")
+    stress_command.add_argument("deck", type=Path)
+    stress_command.add_argument("raws", type=Path, nargs="*", help="by default every raw file beside the deck")
+    compare_command = commands.add_parser("compare", help="LSUP_X1 beside the kit's LevelUp and inv_1 on the same benches")
+    compare_command.add_argument("--configuration", type=Path, default=Path("signoff/polsh.toml"))
+    compare_command.add_argument("--output", type=Path, default=Path("build/compare/comparison.rst"))
     arguments = parser.parse_args(argv)
     if arguments.command == "build":
         build.build_all(arguments.cells or list(build.FAMILIES))
@@ -71,8 +84,37 @@ def main(argv=None) -> None:
             raise SystemExit(block.main(arguments.configuration, arguments.database, arguments.output))
         except block.BlockError as error:
             raise SystemExit(f"block: {error}") from None
+    elif arguments.command == "compare":
+        started = time.monotonic()
+        try:
+            print(compare.main(Path("."), arguments.configuration, arguments.output))
+        except RUN_ERRORS as error:
+            raise SystemExit(f"compare: {error}") from None
+        print(f"comparison took {time.monotonic() - started:.0f} s")
+    elif arguments.command == "post":
+        raise SystemExit(post(arguments.cell, arguments.folder))
+    elif arguments.command == "stress":
+        try:
+            raise SystemExit(stress.main(arguments.deck, arguments.raws or sorted(arguments.deck.parent.glob("*.raw"))))
+        except stress.StressError as error:
+            raise SystemExit(f"stress: {error}") from None
     else:
         build.commit_views()
+
+
+def post(cell: str, folder: Path) -> int:
+    """Prints the measured figures of the run's cycle.raw, then the stress figures over every raw
+    file of the run. Either failing ends the run with an error, never with a figure of zero."""
+    if folder is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            raise SystemExit("post: no --folder and no $SIGNOFF_DIR")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        status = measure.main(cell, folder / "cycle.raw")
+        status = status or stress.main(folder / "run.sp", sorted(folder.glob("*.raw")))
+    except RUN_ERRORS as error:
+        raise SystemExit(f"post: {error}") from None
+    return status
 
 
 if __name__ == "__main__":

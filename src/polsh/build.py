@@ -39,7 +39,8 @@ def commit_views(root: Path = Path(".")) -> None:
         for path in sorted((root / "build" / folder).glob(pattern)):
             shutil.copy(path, root / folder / path.name)
             print(f"{folder}/{path.name}")
-    for report in (root / "build" / "pin_access" / "pin_access.rst", root / "build" / "block" / "block_floorplan.rst"):
+    for report in (root / "build" / "pin_access" / "pin_access.rst", root / "build" / "block" / "block_floorplan.rst",
+                   root / "build" / "compare" / "comparison.rst"):
         if report.is_file():
             shutil.copy(report, root / "doc" / report.name)
             print(f"doc/{report.name}")

@@ -72,11 +72,14 @@ class Subcircuit:
         raise SchematicError(f"{self.path}: {self.name} has no device {name}")
 
 
-def logical_lines(text: str):
-    """Joins continuation lines and yields (first line number, text)."""
+def logical_lines(text: str, titled: bool = False):
+    """Joins continuation lines and yields (first line number, text), without comments and,
+    in a deck, without its title line."""
     pending = None
     for number_, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split(";")[0].rstrip()
+        if titled and number_ == 1:
+            continue
+        line = re.split(r";|\s\$", raw)[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+"):
