@@ -917,3 +917,56 @@ and the stress monitor.
      - ``polsh.waves.read_raw`` refuses a file with more than one plot.
      - ``tests/test_stress.py``.
 
+Supply sequences of LSUP_X1
+---------------------------
+
+DR21 and DR22 are taken up with the supply-sequence bench,
+``benches/lsup_x1_supplies.sp``, which runs four sequences with A high and A
+low at the nine points and hands its eight raw files to
+``python -m polsh sequences`` and the stress monitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR21
+     - With VDDH at 3.3 V, VDD dropped to 0 in 100 ns and held off, the input
+       inverter leaves A_N floating, and the falling edges couple it below
+       VSS. XPULL then sees more than 3.3 V from gate to drain for the whole
+       off time, and only leakage at 125 C brings the gate back. In signoff's
+       run of the new bench on the drawn cell the settled excess is up to
+       75 mV.
+     - high
+     - Two ways are being tried in schematic: weak thick-oxide holds from
+       A_N and A_BUF to VSS with their gates on the latch nodes, and
+       pull-downs with their gates on VDD that the input inverters switch at
+       their sources, so that no thick-oxide gate sits on a node that floats
+       while VDD is off. Neither is drawn yet, because each needs a new
+       floorplan of the 28 sites, so the drawn cell still fails the settled
+       row.
+     - The rows ``lsup_x1_supplies_*`` of ``signoff run``. The settled row
+       stands in ``signoff/pending`` with its figure.
+   * - DR22
+     - Read at every time point, a settled limit judges solver ringing, and
+       a sequence bench has no half periods or operating points to define
+       its settled time by.
+     - high
+     - The settled windows are the last 10% of each hold, which the bench
+       marks with its ``settled`` vector, and every transient takes reltol of
+       1e-4, trtol of 1 and steps of at most 100 ps.
+     - ``tests/test_sequences.py``, which checks each window of the deck and
+       the largest step, and the stress monitor's own tests.
+   * - B20
+     - The first run of the bench in ``signoff run`` lost two of its nine
+       points, because each measurement read every vector of eight raw files
+       of up to 200 MB and the kernel stopped it for want of memory.
+     - medium
+     - The stress monitor reads only the traces of its devices' nodes, and
+       ``polsh.waves`` asks spicelib for the named traces alone.
+     - The full ``signoff run``.
+

@@ -5,10 +5,11 @@ import os
 import time
 from pathlib import Path
 
-from . import block, build, characterise, compare, kit, measure, pin_access, spice, stress, verilog, waves
+from . import block, build, characterise, compare, kit, measure, pin_access, sequences, spice, stress, verilog, waves
 
 # What a bench run, its measurement or its stress monitor raises when it cannot give a figure
-RUN_ERRORS = (measure.MeasureError, stress.StressError, waves.WaveError, spice.SimulationError)
+RUN_ERRORS = (measure.MeasureError, sequences.SequenceError, stress.StressError, waves.WaveError,
+              spice.SimulationError)
 
 
 def main(argv=None) -> None:
@@ -38,6 +39,9 @@ def main(argv=None) -> None:
     post_command = commands.add_parser("post", help="figures and oxide stress of a transient bench run, after signoff's run")
     post_command.add_argument("cell")
     post_command.add_argument("--folder", type=Path, help="the run folder, by default $SIGNOFF_DIR")
+    sequences_command = commands.add_parser("sequences", help="figures and oxide stress of LSUP_X1's supply sequences, "
+                                                              "after signoff's run")
+    sequences_command.add_argument("--folder", type=Path, help="the run folder, by default $SIGNOFF_DIR")
     stress_command = commands.add_parser("stress", help="oxide stress of every MOSFET of a deck over its raw files")
     stress_command.add_argument("deck", type=Path)
     stress_command.add_argument("raws", type=Path, nargs="*", help="by default every raw file beside the deck")
@@ -92,7 +96,12 @@ def main(argv=None) -> None:
             raise SystemExit(f"compare: {error}") from None
         print(f"comparison took {time.monotonic() - started:.0f} s")
     elif arguments.command == "post":
-        raise SystemExit(post(arguments.cell, arguments.folder))
+        raise SystemExit(post(arguments.cell, run_folder(arguments.folder)))
+    elif arguments.command == "sequences":
+        try:
+            raise SystemExit(sequences.main(run_folder(arguments.folder)))
+        except RUN_ERRORS as error:
+            raise SystemExit(f"sequences: {error}") from None
     elif arguments.command == "stress":
         try:
             raise SystemExit(stress.main(arguments.deck, arguments.raws or sorted(arguments.deck.parent.glob("*.raw"))))
@@ -102,13 +111,17 @@ def main(argv=None) -> None:
         build.commit_views()
 
 
+def run_folder(folder: Path) -> Path:
+    if folder is not None:
+        return folder
+    if "SIGNOFF_DIR" not in os.environ:
+        raise SystemExit("no --folder and no $SIGNOFF_DIR")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
 def post(cell: str, folder: Path) -> int:
     """Prints the measured figures of the run's cycle.raw, then the stress figures over every raw
     file of the run. Either failing ends the run with an error, never with a figure of zero."""
-    if folder is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            raise SystemExit("post: no --folder and no $SIGNOFF_DIR")
-        folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         status = measure.main(cell, folder / "cycle.raw")
         status = status or stress.main(folder / "run.sp", sorted(folder.glob("*.raw")))

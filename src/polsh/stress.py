@@ -366,15 +366,26 @@ def limits(device: Device) -> tuple:
 
 # Stress
 
-def read(path: Path) -> tuple:
-    """The time, settled mask and traces of a raw file."""
+def read(path: Path, devices: list) -> tuple:
+    """The time, settled mask and the devices' node voltages of a raw file. Only those traces are
+    read, because a supply sequence's raw files hold hundreds of megabytes of every vector."""
     try:
-        traces = waves.read_raw(path)
+        available = waves.trace_names(path)
     except waves.WaveError as error:
         raise StressError(str(error)) from None
     for name in ("time", "settled"):
-        if name not in traces:
+        if name not in available:
             raise StressError(f"raw file {path} has no vector {name}")
+    names = {"time", "settled"}
+    for device in devices:
+        for node in (device.drain, device.gate, device.source, device.body):
+            if node != "0" and f"v({node})" not in available:
+                raise StressError(f"raw file {path} has no v({node}), a node of {device.name}")
+            names.add(f"v({node})")
+    try:
+        traces = waves.read_raw(path, sorted(names - {"v(0)"}))
+    except waves.WaveError as error:
+        raise StressError(str(error)) from None
     time = traces["time"]
     if len(time) == 0:
         raise StressError(f"raw file {path} has no time points")
@@ -407,7 +418,7 @@ def monitor(deck: Path, raws: list) -> Report:
     worst = None
     worst_settled = None
     for path in raws:
-        time, settled, traces = read(path)
+        time, settled, traces = read(path, found)
         for device, peak_limit, settled_limit in rated:
             gate = voltage(traces, device.gate, device, path)
             for kind, node in zip(KINDS, (device.source, device.drain, device.body)):

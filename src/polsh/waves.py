@@ -19,7 +19,7 @@ def read_raw(path: Path, names: list = None) -> dict:
     if not path.is_file():
         raise WaveError(f"raw file {path} is missing")
     try:
-        raw = RawRead(path, verbose=False, dialect="ngspice")
+        raw = RawRead(path, traces_to_read=list(names) if names is not None else "*", verbose=False, dialect="ngspice")
         if raw.get_nr_plots() != 1:
             raise WaveError(f"raw file {path} holds {raw.get_nr_plots()} plots, and only the first would be read")
         points = int(raw.get_raw_property("No. Points"))
@@ -40,3 +40,14 @@ def read_raw(path: Path, names: list = None) -> dict:
     if "time" in waves and points > 1 and np.any(np.diff(waves["time"]) < 0):
         raise WaveError(f"raw file {path} has time running backwards")
     return waves
+
+
+def trace_names(path: Path) -> set:
+    """The lower-case names of the traces in a raw file, read from its header alone."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"raw file {path} is missing")
+    try:
+        return {name.lower() for name in RawRead(path, traces_to_read=None, verbose=False, dialect="ngspice").get_trace_names()}
+    except Exception as error:
+        raise WaveError(f"raw file {path} cannot be read: {error}") from None

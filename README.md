@@ -21,7 +21,7 @@ Two commands do everything, and each sets up its own Python environment on a fre
 | `make signoff` | builds every cell's layout and LEF into `build/`, checks pin access, extracts the netlists, characterises the cells, writes the Verilog models and routes the block, then runs `signoff run signoff/polsh.toml` |
 | `make test` | builds the layouts and extracts their netlists, which some tests simulate, then runs the package's tests with pytest |
 
-`make setup` alone makes the virtual environment `.venv` from the machine's Python 3.12 with uv, from the pinned `requirements.lock`, and then installs ihp-gdsfactory 2.0.1 without its dependencies. `make cells` rebuilds the layouts and LEFs only. `make extract` runs `signoff extract`, `make liberty` (`python -m polsh characterise`) writes `build/lib/polsh_typ.lib`, `polsh_slow.lib` and `polsh_fast.lib` and prints how long it took, and `make verilog` writes `build/verilog/CELL.v` from the typical one. `make block` writes the routed block's netlist from the cell list, places and routes it with OpenROAD-flow-scripts in `build/block/`, and writes the block's floorplan report, which fails if a strap leaves its reserved track, a row goes more than 28 um without a TAP, or a kit cell is in the block. `make pin-access` places every row cell at each offset of the platform's Metal2 tracks and fails if a signal pin cannot be reached at one of them (see `doc/template.rst`). `.venv/bin/python -m polsh views` copies the built LEF, Liberty and Verilog files over the committed ones in `lef/`, `lib/` and `verilog/`, the block's netlist over `block/polsh_block.v`, and the pin-access table, the block report and the comparison table over `doc/pin_access.rst`, `doc/block_floorplan.rst` and `doc/comparison.rst`. The transient benches in `benches/` print their toggle rate, and signoff then runs `.venv/bin/python -m polsh post CELL` in each run's folder, which measures the delays, transitions, settled levels, static currents and energy per cycle from the raw files and runs the stress monitor over every transient (`python -m polsh stress DECK` runs the monitor alone). `.venv/bin/python -m polsh compare` runs the same benches on LSUP_X1 and on the kit's sg13g2_LevelUp and sg13g2_inv_1 at every corner and temperature, and writes the comparison table of `doc/comparison.rst`. `.venv/bin/python -m polsh kit` prints figures of the kit's own cells measured from its GDS, which the template and the docs quote: how far its standard cells reach past their VSS edge, and the size, pitch and gate lengths of sg13g2_LevelUp.
+`make setup` alone makes the virtual environment `.venv` from the machine's Python 3.12 with uv, from the pinned `requirements.lock`, and then installs ihp-gdsfactory 2.0.1 without its dependencies. `make cells` rebuilds the layouts and LEFs only. `make extract` runs `signoff extract`, `make liberty` (`python -m polsh characterise`) writes `build/lib/polsh_typ.lib`, `polsh_slow.lib` and `polsh_fast.lib` and prints how long it took, and `make verilog` writes `build/verilog/CELL.v` from the typical one. `make block` writes the routed block's netlist from the cell list, places and routes it with OpenROAD-flow-scripts in `build/block/`, and writes the block's floorplan report, which fails if a strap leaves its reserved track, a row goes more than 28 um without a TAP, or a kit cell is in the block. `make pin-access` places every row cell at each offset of the platform's Metal2 tracks and fails if a signal pin cannot be reached at one of them (see `doc/template.rst`). `.venv/bin/python -m polsh views` copies the built LEF, Liberty and Verilog files over the committed ones in `lef/`, `lib/` and `verilog/`, the block's netlist over `block/polsh_block.v`, and the pin-access table, the block report and the comparison table over `doc/pin_access.rst`, `doc/block_floorplan.rst` and `doc/comparison.rst`. The transient benches in `benches/` print their toggle rate, and signoff then runs `.venv/bin/python -m polsh post CELL` in each run's folder, which measures the delays, transitions, settled levels, static currents and energy per cycle from the raw files and runs the stress monitor over every transient (`python -m polsh stress DECK` runs the monitor alone). The supply-sequence bench of LSUP_X1 takes `python -m polsh sequences` instead, which checks that X follows A once both supplies are up and gives the static currents and stress in the settled windows of each sequence. `.venv/bin/python -m polsh compare` runs the same benches on LSUP_X1 and on the kit's sg13g2_LevelUp and sg13g2_inv_1 at every corner and temperature, and writes the comparison table of `doc/comparison.rst`. `.venv/bin/python -m polsh kit` prints figures of the kit's own cells measured from its GDS, which the template and the docs quote: how far its standard cells reach past their VSS edge, and the size, pitch and gate lengths of sg13g2_LevelUp.
 
 ## Sign-off
 
