@@ -45,8 +45,10 @@ of a supply. A settled level is the mean over the last 10% of a hold.
        and 5 GHz, at which the output still reaches 10% and 90% of its
        10 MHz swing in each half period
    * - overstress_mv, settled_overstress_mv
-     - the stress monitor's largest excess over the oxide's peak limit at any
-       time point, and over its settled limit in the last 10% of each hold
+     - the stress monitor's largest excess over the oxide's limit at any time
+       point, and over the same limit in the last 10% of each hold. The limits
+       are the process specification's maxima, 1.65 V for thin oxide and 3.3 V
+       for thick oxide.
 
 Note that a toggle rate at the top of the search is only a lower bound, and
 the deck says so in its log. ISOLO_X1 reaches it at the fast corner.
@@ -54,10 +56,13 @@ the deck says so in its log. ISOLO_X1 reaches it at the fast corner.
 LSUP_X1
 -------
 
-LSUP_X1 passes its input from the VDD domain to X on VDDH. All rows of its
-specification are met at the nine points, in the run of
-``signoff run signoff/polsh.toml`` on the commit that added this page. The
-worst value of each row is below.
+LSUP_X1 passes its input from the VDD domain to X on VDDH. Every row of its
+specification is met at the nine points except the oxide overstress, which
+fails, in the run of ``signoff run signoff/polsh.toml`` on the commit that
+added this page. The worst value of each row is below. The overstress figure
+was measured again when the thick-oxide limit became 3.3 V at every time
+point, by the transient of ``benches/lsup_x1.sp`` on the extraction with the
+stress monitor.
 
 .. list-table::
    :header-rows: 1
@@ -99,10 +104,10 @@ worst value of each row is below.
      - 1000
      - 0.64
      - fast, 125 C
-   * - oxide overstress (mV)
+   * - oxide overstress (mV), unmet
      - 10
-     - 0
-     - every point
+     - 165
+     - fast, 125 C
    * - settled oxide overstress (mV)
      - 10
      - 0.036

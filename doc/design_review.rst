@@ -24,11 +24,13 @@ First review
        kit LevelUp's 0.45 um devices, would be over that.
      - high
      - VDDH is 3.0, 3.3 and 3.3 V at the three corners. LSUP_X1 uses
-       thick-oxide NMOS of 0.6 um and PMOS of 0.5 um or longer. Peaks are held
-       to 3.6 V and settled levels to 3.3 V.
+       thick-oxide NMOS of 0.6 um and PMOS of 0.5 um or longer. Thick oxide
+       is held to 3.3 V at every time point, because the process
+       specification gives no transient rating.
      - The lengths are in ``cells/LSUP_X1.spice``, and LVS holds the layout
-       to them. The stress monitor and its rated-length test are not built
-       yet.
+       to them. ``tests/test_stress.py`` holds the monitor to the rated
+       lengths and to 3.3 V inside and outside the settled windows, and the
+       fault ``stress_thick_case`` plants a gate 10.1 mV over.
    * - DR2
      - The latch node that a pull-down releases undershoots VSS by 0.4 to
        0.6 V, which puts 3.7 to 4.2 V across the opposite PMOS gate.

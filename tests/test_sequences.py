@@ -227,14 +227,16 @@ def test_floating_gate_fails_near_hand_calculation(runs):
     # 100 ns fall. VDD falls by 0.6 V more, and the floating gate follows by the share of its
     # 0.2 pF coupling in the 1.2 pF at the gate, 0.6 V * 0.2 / 1.2 = 100 mV, below VSS. Under
     # the drain at 3.3 V, VGD is then 3.4 V for the whole off time, 100 mV over the 3.3 V
-    # settled limit. The guard's own gate capacitance of a few fF takes a few tenths of a
-    # percent off, and 1 Tohm discharges the gate by less than 1 uV in 1 us.
+    # limit, and no other time point of the run is higher. The guard's own gate capacitance
+    # of a few fF takes a few tenths of a percent off, and 1 Tohm discharges the gate by less
+    # than 1 uV in 1 us.
     assert not report.passes
     assert report.settled_overstress_mv == pytest.approx(100, abs=1)
     assert (report.worst_settled.device, report.worst_settled.kind) == ("xdut.xguard", "VGD")
     assert sequence(report.worst_settled.file.stem) == "vdd_drop"
     assert 1.0e-6 <= report.worst_settled.time <= 1.1e-6
-    assert report.overstress_mv == 0
+    assert report.overstress_mv == pytest.approx(100, abs=1)
+    assert report.overstress_mv >= report.settled_overstress_mv
 
 
 def test_main_prints_every_figure_once(runs, capsys):

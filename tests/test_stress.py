@@ -55,8 +55,18 @@ def test_thin_gate_just_within_the_margin_passes(runs):
     assert report.worst.device == "xhot"
 
 
-@pytest.mark.parametrize("spike, passes, excess", [(3.6101, False, 10.1), (3.6099, True, 9.9)])
-def test_thick_gate_near_its_peak_limit(runs, spike, passes, excess):
+def test_thick_gate_just_within_the_margin_passes(runs):
+    deck = runs("stress_thick_within.sp")
+    report = stress.monitor(deck, [deck.parent / "thick.raw"])
+
+    assert report.passes, report.worst_line()
+    assert report.overstress_mv == pytest.approx(9.9, abs=0.05)
+    assert report.worst.device == "xhot"
+    assert report.settled_overstress_mv == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("spike, passes, excess", [(3.3101, False, 10.1), (3.3099, True, 9.9)])
+def test_thick_spike_near_its_limit_outside_a_window(runs, spike, passes, excess):
     deck = runs("stress_settled.sp", hold_level=3.0, spike=spike)
     report = stress.monitor(deck, [deck.parent / "inside.raw"])
 
@@ -76,17 +86,18 @@ def test_thick_hold_over_the_settled_limit_fails_inside_a_window(runs):
     assert report.settled_overstress_mv == pytest.approx(200, abs=0.05)
     assert report.worst_settled.device == "xn"
     assert 2.76e-9 <= report.worst_settled.time <= 3e-9
-    assert report.overstress_mv == 0
+    assert report.overstress_mv == pytest.approx(200, abs=0.05)
 
 
-def test_same_hold_outside_a_window_passes(runs):
+def test_same_hold_outside_a_window_fails_only_at_every_point(runs):
     deck = runs("stress_settled.sp", hold_level=3.5, spike=3.0)
     report = stress.monitor(deck, [deck.parent / "outside.raw"])
 
-    assert report.passes
-    assert report.settled_overstress_mv == pytest.approx(0, abs=1e-6)
+    assert not report.passes
+    assert report.overstress_mv == pytest.approx(200, abs=0.05)
+    assert report.worst.device == "xn"
     assert report.worst.voltage == pytest.approx(3.5, abs=1e-6)
-    assert report.worst.excess_mv == pytest.approx(-100, abs=0.05)
+    assert report.settled_overstress_mv == pytest.approx(0, abs=1e-6)
 
 
 @pytest.mark.parametrize("hold_level, passes, excess", [(3.3101, False, 10.1), (3.3099, True, 9.9)])

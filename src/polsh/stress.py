@@ -1,8 +1,9 @@
 """Oxide stress of every MOSFET of a deck over the raw files of its transients.
 
 The deck and the netlists it includes are flattened from the top level, with nets named as
-ngspice names them, and each gate is held against its oxide limits at every time point of
-every raw file. A device the monitor cannot rate and a raw file it cannot read are errors.
+ngspice names them, and each gate is held against its oxide limit at every time point of
+every raw file and, as a figure of its own, in the windows where the file's settled vector
+is 1. A device the monitor cannot rate and a raw file it cannot read are errors.
 """
 
 import re
@@ -15,11 +16,9 @@ from . import spice, waves
 from .schematic import MOSFET_MODELS, SchematicError, number
 from .schematic import logical_lines as schematic_lines
 
-# Oxide limits in volts. The settled limit of a thick gate holds where the raw
-# file's settled vector is 1, and a thin gate has one limit everywhere.
+# Oxide limits in volts, held at every time point
 THIN_LIMIT = 1.65
-THICK_SETTLED_LIMIT = 3.3
-THICK_PEAK_LIMIT = 3.6
+THICK_LIMIT = 3.3
 MARGIN_MV = 10.0
 
 # Shortest thick-oxide gates, in micrometres, that the process specification rates for 3.3 V
@@ -352,16 +351,16 @@ def devices(deck: Path) -> list:
     return flatten(top, circuits, global_nets, "", {}, ())
 
 
-def limits(device: Device) -> tuple:
-    """The peak and settled oxide limits of a device, in volts."""
+def limit(device: Device) -> float:
+    """The oxide limit of a device, in volts."""
     if not device.thick:
-        return THIN_LIMIT, THIN_LIMIT
+        return THIN_LIMIT
     shortest = THICK_SHORTEST[device.model]
     if round(device.l * 1e6, 4) < shortest:
         raise StressError(f"{device.where}: {device.name} is an {device.model} of l={device.l * 1e6:g}u, "
                           f"shorter than the {shortest:g} um that the process specification rates "
-                          f"for {THICK_SETTLED_LIMIT:g} V")
-    return THICK_PEAK_LIMIT, THICK_SETTLED_LIMIT
+                          f"for {THICK_LIMIT:g} V")
+    return THICK_LIMIT
 
 
 # Stress
@@ -411,7 +410,7 @@ def monitor(deck: Path, raws: list) -> Report:
     found = devices(deck)
     if not found:
         raise StressError(f"{deck} has no MOSFET")
-    rated = [(device, *limits(device)) for device in found]
+    rated = [(device, limit(device)) for device in found]
     if not raws:
         raise StressError(f"no raw file for {deck}")
 
@@ -419,24 +418,25 @@ def monitor(deck: Path, raws: list) -> Report:
     worst_settled = None
     for path in raws:
         time, settled, traces = read(path, found)
-        for device, peak_limit, settled_limit in rated:
+        for device, oxide_limit in rated:
             gate = voltage(traces, device.gate, device, path)
             for kind, node in zip(KINDS, (device.source, device.drain, device.body)):
                 stress = np.abs(gate - voltage(traces, node, device, path))
 
                 index = int(np.argmax(stress))
-                candidate = Stress(device.name, kind, Path(path), float(time[index]), float(stress[index]), peak_limit)
+                candidate = Stress(device.name, kind, Path(path), float(time[index]), float(stress[index]),
+                                   oxide_limit)
                 if worst is None or candidate.excess_mv > worst.excess_mv:
                     worst = candidate
 
                 if settled.any():
                     index = int(np.argmax(np.where(settled, stress, -np.inf)))
                     candidate = Stress(device.name, kind, Path(path), float(time[index]), float(stress[index]),
-                                       settled_limit)
+                                       oxide_limit)
                     if worst_settled is None or candidate.excess_mv > worst_settled.excess_mv:
                         worst_settled = candidate
     if worst_settled is None:
-        raise StressError("no raw file has a settled time point, so the settled limit cannot be judged")
+        raise StressError("no raw file has a settled time point, so the settled stress cannot be judged")
     return Report(found, worst, worst_settled)
 
 

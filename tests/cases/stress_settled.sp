@@ -1,4 +1,4 @@
-* A thick-oxide gate held near its settled limit, then a spike near its peak limit
+* A thick-oxide gate held at one level, then spiking to another outside any settled window
 VGATE gate 0 PWL(0 0 0.5n 0 0.6n {hold_level} 3n {hold_level} 3.1n 0 4n 0 4.5n {spike} 5n 0 7n 0)
 VVDDH vddh 0 3.3
 XN 0 gate 0 0 sg13_hv_nmos w=1u l=0.6u
