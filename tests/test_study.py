@@ -131,3 +131,57 @@ def test_named_trials_are_selected():
 def test_unknown_trial_raises():
     with pytest.raises(ValueError):
         study.trial_duts(["t99_missing"])
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"lsup_study_{name}", ROOT / "study" / "lsup_x1" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+stress_study = load("stress")
+sequences_study = load("sequences")
+
+
+@pytest.mark.parametrize("time, edge", [(60e-9, "A falling"), (100e-9, "A rising"), (149.9e-9, "A rising"),
+                                        (150e-9, "A falling"), (199.9e-9, "A falling"), (230e-9, "A rising")])
+def test_stress_peak_is_given_the_edge_before_it(time, edge):
+    assert stress_study.edge_of(time) == edge
+
+
+def test_stress_run_without_raw_file_raises(tmp_path):
+    (tmp_path / "bench.sp").write_text("one device\nXN d g 0 0 sg13_hv_nmos w=1u l=0.6u\n.end\n")
+    point = stress_study.STRESS_POINTS[0]
+    with pytest.raises(stress_study.study.MeasurementError):
+        stress_study.measure(stress_study.study.LSUP, point, 10, tmp_path)
+
+
+def stress_row(dut, peak, d1, load=10):
+    point = stress_study.STRESS_POINTS[0]
+    return {"dut": dut, "corner": point.corner, "vdd": point.vdd, "vddh": point.vddh, "temp": point.temp,
+            "load_ff": load, "d1_ns": d1, "d2_ns": 1.0, "peak_v": peak, "device": "xkeep_n", "kind": "VGS",
+            "edge": "A falling", "misses": ""}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_summary_picks_highest_peak_and_longest_delay_at_ten_femtofarads(order):
+    rows = [stress_row("cell", 3.3246, 1.2), stress_row("cell", 3.3101, 1.7), stress_row("cell", 3.2, 2.6, load=50)]
+    line = stress_study.summary(rows[::order])[0]
+    assert "peak 3.3246 V" in line
+    assert "d1_ns 1.700" in line
+
+
+def sequence_row(static_vdd, settled):
+    point = sequences_study.POINTS[0]
+    return {"dut": "cell", "corner": point.corner, "vdd": point.vdd, "vddh": point.vddh, "temp": point.temp,
+            "x_follows": 1, "static_na_vdd": static_vdd, "static_na_vddh": 0.1, "overstress_mv": settled,
+            "settled_overstress_mv": settled, "misses": ""}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sequence_summary_picks_largest_current_and_stress(order):
+    rows = [sequence_row(3937.0, 0.5), sequence_row(44.2, 78.4)]
+    line = sequences_study.summary(rows[::order])[0]
+    assert "static_na_vdd 3937" in line
+    assert "settled_overstress_mv 78.4" in line
