@@ -32,7 +32,9 @@ export PDN_TCL = $(ROOT)/block/pdn.tcl
 # on our rows (DPL-0002). Our cells stay clean across empty gaps.
 export FILL_CELLS =
 
-export CORE_UTILIZATION = 50
+# The segments between TAPs must take LSUP_X1, 13.92 um wide, and at 50% the first segment of
+# every other row is only 13.44 um, which leaves no room for sixteen of them
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.65

@@ -141,8 +141,9 @@ Results
 -------
 
 These figures are from ``python -m polsh characterise`` on the current
-layouts, at the table point of 0.15 ns and 8 fF. Two runs took 41 and 51 s
-with 8 workers. CI prints the time of its own run on two cores.
+layouts, at the table point of 0.15 ns and 8 fF. The run for the present
+LSUP_X1 took 74 s with 8 workers, while other simulations shared the machine.
+CI prints the time of its own run on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -160,30 +161,30 @@ with 8 workers. CI prints the time of its own run on two cores.
    * - LSUP_X1
      - typ
      - A to X
-     - 0.622
-     - 0.917
-     - 0.095
-     - 0.149
-     - 0.660
-     - 0.082
+     - 0.898
+     - 1.086
+     - 0.158
+     - 0.137
+     - 0.585
+     - 0.278
    * - LSUP_X1
      - slow
      - A to X
-     - 1.065
-     - 1.523
-     - 0.179
-     - 0.236
-     - 0.554
-     - 0.633
+     - 1.472
+     - 1.806
+     - 0.267
+     - 0.222
+     - 0.477
+     - 1.235
    * - LSUP_X1
      - fast
      - A to X
-     - 0.397
-     - 0.643
-     - 0.056
-     - 0.109
-     - 0.672
-     - 0.100
+     - 0.613
+     - 0.720
+     - 0.110
+     - 0.098
+     - 0.606
+     - 0.650
    * - ISOLO_X1
      - typ
      - A to X

@@ -56,13 +56,14 @@ the deck says so in its log. ISOLO_X1 reaches it at the fast corner.
 LSUP_X1
 -------
 
-LSUP_X1 passes its input from the VDD domain to X on VDDH. Every row of its
-specification is met at the nine points except the oxide overstress, which
-fails, in the run of ``signoff run signoff/polsh.toml`` on the commit that
-added this page. The worst value of each row is below. The overstress figure
-was measured again when the thick-oxide limit became 3.3 V at every time
-point, by the transient of ``benches/lsup_x1.sp`` on the extraction with the
-stress monitor.
+LSUP_X1 passes its input from the VDD domain to X on VDDH. Its pull-downs are
+switched at their sources, and the design is in ``doc/lsup_x1_study.rst``.
+Every row of its specification is met at the nine points except the oxide
+overstress, which fails. The latch nodes pass the rails by up to 22.3 mV as
+they switch, so a thick-oxide gate sees up to 3.322 V, 12 mV more than the
+3.3 V maximum and its 10 mV margin allow. The figures below are from
+``signoff run signoff/polsh.toml`` on the commit that drew the present cell,
+and the worst value of each row is given.
 
 .. list-table::
    :header-rows: 1
@@ -74,48 +75,80 @@ stress monitor.
      - where
    * - D1 (ns)
      - 2.0
-     - 1.183
+     - 1.736
      - slow, 125 C
    * - D2 (ns)
      - 2.0
-     - 1.655
+     - 1.935
      - slow, 125 C
    * - D1 with VDD 1.08 V and VDDH 3.3 V (ns)
      - 2.0
-     - 1.229
+     - 1.805
      - slow, 125 C
    * - D2 with VDD 1.08 V and VDDH 3.3 V (ns)
      - 2.0
-     - 1.580
+     - 1.925
      - slow, 125 C
    * - static current from VDD at -40 and 27 C (nA)
      - 100
-     - 0.615
+     - 1.84
      - fast, 27 C
    * - static current from VDD at 125 C (nA)
      - 1000
-     - 17.4
+     - 43.8
      - fast, 125 C
    * - static current from VDDH at -40 and 27 C (nA)
      - 100
-     - 0.0038
+     - 0.0017
      - fast, 27 C
    * - static current from VDDH at 125 C (nA)
      - 1000
-     - 0.64
+     - 0.17
      - fast, 125 C
    * - oxide overstress (mV), unmet
      - 10
-     - 165
+     - 21.8
      - fast, 125 C
+   * - oxide overstress with VDD 1.32 V and VDDH 3.3 V (mV), unmet
+     - 10
+     - 21.8
+     - fast, 125 C
+   * - oxide overstress with VDD 1.08 V and VDDH 3.3 V (mV), unmet
+     - 10
+     - 22.3
+     - slow, -40 C
    * - settled oxide overstress (mV)
      - 10
-     - 0.036
-     - fast, -40 C
+     - 0.012
+     - typical, -40 C, VDD 1.32 V
+   * - settled oxide overstress with VDD off and VDDH at 3.3 V (mV)
+     - 10
+     - 0
+     - every point
+   * - static current in any supply sequence, from VDD at -40 and 27 C (nA)
+     - 100
+     - 1.84
+     - fast, 27 C
+   * - static current in any supply sequence, from VDDH at -40 and 27 C (nA)
+     - 100
+     - 0.031
+     - fast, 27 C
    * - least VDD that writes the latch (V)
      - 0.97
-     - 0.940
+     - 0.949
      - slow, -40 C
+   * - least VDD that writes the latch, mean plus three sigma of 30
+       mismatch samples (V)
+     - 1.00
+     - 0.959
+     - slow, -40 C
+
+The row with VDD off is the settled stress of the supply-sequence bench,
+``benches/lsup_x1_supplies.sp``, in the last 10% of the 1 us that VDD stays
+off while VDDH is up. The pull-downs' gate falls with VDD there, so no
+thick-oxide gate is left floating below VSS. Its other sequences bring each
+supply up first and both together, and the supply currents of the table are
+the largest in any settled window of the four.
 
 ISOLO_X1
 --------
@@ -171,15 +204,16 @@ sg13g2_LevelUp in sg13g2_io, so the kit's cells run on the kit's own SPICE
 netlists, which hold no wiring capacitance. LSUP_X1 runs both on its
 extraction and on its schematic, and the schematic column is the one to set
 beside the kit's. The table below is that command's output on the commit that
-added this page, and the areas come from the LEF and from the kit's GDS
+drew the present LSUP_X1, and the areas come from the LEF and from the kit's GDS
 (``python -m polsh kit``).
 
 .. include:: comparison.rst
 
-On its schematic LSUP_X1 switches X high (D1) 0.06 ns sooner than the LevelUp
-and low (D2) 0.19 ns later at the typical corner, because the latch node that a
-pull-down releases rises only through the weak load. It draws 12% less
-energy per cycle and less static current, and it takes 90.32 um2 against the
+On its schematic LSUP_X1 is slower than the LevelUp, by 0.32 ns on D1 and
+0.34 ns on D2 at the typical corner, because each pull-down turns on through a
+weak start device before the strong one takes over, which keeps the kicks on
+the latch nodes small. It draws 22% less energy per cycle, about as much static
+current from VDD and less from VDDH, and it takes 93.54 um2 against the
 LevelUp's 95.19 um2 bounding box (64.94 um2 at the LevelUp's own placement
 pitch). Note that the LevelUp's thick-oxide devices are 0.45 um long, under
 the lengths the process specification rates for 3.3 V, so the stress monitor

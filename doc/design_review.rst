@@ -36,14 +36,11 @@ First review
        0.6 V, which puts 3.7 to 4.2 V across the opposite PMOS gate.
      - high
      - The kick must stay under 0.3 V, which the schematic study checks before
-       layout. Sizing alone left LSUP_X1 at 0.35 to 0.42 V. Two
-       thick-oxide keepers now hold the released latch node at VSS, and both
-       pull-downs are driven by the cell's own inverters (L1), which brought
-       the worst kick to 0.135 V and the worst D1 to 1.46 ns. After the
-       resizing for write margin (DR11) they are 0.178 V and 1.155 ns.
-     - The LSUP_X1 schematic study (``doc/lsup_x1_study.rst``), with no miss
-       at its 21 points. The overstress rows on the extracted cell wait for
-       the stress monitor.
+       layout. The pull-downs of LSUP_X1 are switched at their sources by two
+       ordered NOR gates, and the latch nodes pass the rails by about 20 mV
+       (B21).
+     - The overstress rows of ``signoff run`` on the extracted cell, and the
+       oxide stress tables of ``doc/lsup_x1_study.rst``.
    * - DR3
      - At VDDF = 2.4 V the cascodes of the floating shifter see more than
        1.65 V once kick, bias error and bias dip are added.
@@ -319,9 +316,11 @@ models and on the extracted layout. The runs were not kept in the repository.
    * - L5
      - A loaded its driver with about 16 fF, six times an inv_1 input.
      - low
-     - The fix of L1 brings it to about 2.6 fF.
-     - The Liberty gives 3.0 fF for A of the resized cell at typ, and
-       signoff's arcs check simulates it again.
+     - A sees only thin-oxide gates. Since the pull-downs are switched at
+       their sources (B21), A drives the input inverter and one NOR gate,
+       3.9 um of thin-oxide gate in all (B25).
+     - The Liberty gives 6.2 fF for A at typ, and signoff's arcs check
+       simulates it again.
    * - L6
      - With VDDH up first and VDD ramping, each cell drew 140 to 260 uA while
        VDD passed 0.7 to 1.0 V, and XLOAD's gate reached up to 3.61 V at the
@@ -475,16 +474,18 @@ and the pin-access check settle.
      - high
      - ``polsh.row.place_row`` places the kit's PCells so that neighbours
        with equal end strips share them, and joins other strips of one net in
-       Metal1. LSUP_X1 is redrawn with it at 28 sites (90.3 um2, 0.95 and
-       1.39 times the LevelUp's two areas, whose thick-oxide gates are 0.45 um
-       long and not rated for 3.3 V), with the
-       pull-downs sharing their VSS strips, the keepers and XOUT_N in one
-       diffusion under the six thick PMOS fingers of the other, and the VDDH
-       tie in a pocket of the well under the PMOS row. Rule values are read by
-       name from the table of the kit's KLayout deck.
-     - The ``[[goal]]`` on ``LSUP_X1.area_um2`` (at most 90.32 um2) and the
-       drc, lvs and abutment checks of ``signoff run``. ``tests/test_row.py``
-       covers sharing, diffusion breaks, bridges and orientation, and
+       Metal1. LSUP_X1 is drawn with it at 29 sites (93.5 um2, 0.98 and
+       1.44 times the LevelUp's two areas, whose thick-oxide gates are 0.45 um
+       long and not rated for 3.3 V), with the four thin PMOS of the NOR
+       gates in one diffusion, and XOUT_P with XGATE_OFF and the loads in two
+       rows of the VDDH well.
+       The NOR gates that switch the pull-downs at their sources (B21) take
+       the site over the goal. Rule values are read by name from the table of
+       the kit's KLayout deck.
+     - The ``[[goal]]`` on ``LSUP_X1.area_um2`` (at most 90.32 um2), which
+       stands in ``signoff/pending`` at 93.54 um2, and the drc, lvs and
+       abutment checks of ``signoff run``. ``tests/test_row.py`` covers
+       sharing, diffusion breaks, bridges and orientation, and
        ``tests/test_rules.py`` the rule table.
    * - DR13
      - The platform's track script puts Metal2 every 0.42 um against our
@@ -944,15 +945,11 @@ low at the nine points and hands its eight raw files to
        run of the new bench on the drawn cell the settled excess is up to
        75 mV.
      - high
-     - Two ways are being tried in schematic: weak thick-oxide holds from
-       A_N and A_BUF to VSS with their gates on the latch nodes, and
-       pull-downs with their gates on VDD that the input inverters switch at
-       their sources, so that no thick-oxide gate sits on a node that floats
-       while VDD is off. Neither is drawn yet, because each needs a new
-       floorplan of the 28 sites, so the drawn cell still fails the settled
-       row.
-     - The rows ``lsup_x1_supplies_*`` of ``signoff run``. The settled row
-       stands in ``signoff/pending`` with its figure.
+     - The pull-downs have their gates on PULL_GATE, which XGATE_ON ties to
+       VDD while VDDH is up, so their gates fall with VDD and never float.
+       Their sources are switched by the thin-oxide NOR gates (B21).
+     - The rows ``lsup_x1_supplies_*`` of ``signoff run``, met at the nine
+       points with a settled excess of 0 mV.
    * - DR22
      - Read at every time point, a settled limit judges solver ringing, and
        a sequence bench has no half periods or operating points to define
@@ -972,3 +969,74 @@ low at the nine points and hands its eight raw files to
        ``polsh.waves`` asks spicelib for the named traces alone.
      - The full ``signoff run``.
 
+Oxide stress at 3.3 V
+---------------------
+
+Thick oxide is held to 3.3 V at every time point, since the process
+specification gives no transient rating. LSUP_X1 was redrawn for it, and the
+new circuit was read once more by a fresh reviewer, who ran the failing cases
+below on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B21
+     - The 3.6 V limit was the kit's IO supply, not an oxide rating. At
+       3.3 V the gate-driven LSUP_X1 was 165 mV over.
+     - high
+     - Pull-downs switched at their sources by ordered NOR gates. 22 mV over
+       remains.
+     - Overstress rows, pending.
+   * - B22
+     - With A ramped over 1.0 ns, the Liberty's largest input slew, D1
+       reaches 2.04 to 2.12 ns at ss with VDD 1.08 V, and at 50 fF it is
+       about 3 ns, against 1.6 and 1.7 ns for the gate-driven cell, because
+       the slow start of the pull-downs and an XOUT_P of 0.9 um add to it.
+     - medium
+     - None yet. The Liberty's tables carry these delays, and the ratings
+       that the datasheet is to give must allow for them.
+     - The pending row ``plan:view:ratings``.
+   * - B23
+     - A neighbour coupling 1 fF onto a high X with 200 ps edges lifts X
+       above VDDH, and XOUT_P then sees 3.36 to 3.42 V from gate to drain.
+       The gate-driven cell, with an XOUT_P of 2.0 um, saw 3.33 to 3.36 V.
+     - medium
+     - None yet. With VDDH at the oxide limit any charge coupled past VDDH
+       lands on XOUT_P, so the datasheet must bound the coupling onto X.
+     - Not covered. No bench couples a neighbour onto X.
+   * - B24
+     - A falling A held between 0.34 and about 0.56 V at ss, -40 C leaves
+       both NOR outputs low, so both pull-downs are on and VDDH draws 31 uA
+       while X stays high. The input has 283 mV of hysteresis.
+     - low
+     - None yet. The mid-rail currents, up to 141 uA from VDD and 64 uA
+       from VDDH, are of the order of the gate-driven cell's 59 and 132 uA.
+     - The pending row ``plan:bench:lsup_x1_input_mid``.
+   * - B25
+     - A takes 6.6 to 7.5 fF where the gate-driven cell took 2.4 to 2.7 fF,
+       because it drives XUP_N and XSTART_N as well as the inverter.
+     - low
+     - None yet. Internal copies of A would take it back.
+     - The Liberty's pin capacitance, which signoff's arcs check simulates.
+   * - B26
+     - The largest excess is at ss with VDD 1.08 V and VDDH 3.3 V, where no
+       overstress row looked.
+     - low
+     - The rows ``lsup_x1_overstress_high_vddh`` and
+       ``lsup_x1_settled_overstress_high_vddh``.
+     - Those rows of ``signoff run``, pending with the others.
+
+The reviewer also ran, on the schematic, fast edges from sg13g2_inv_8, input
+glitches of 30 to 700 ps, VDDH ramps of 10 us up and down with VDD up, VDD
+cycles with A driven through two inv_1 on the switched VDD, A toggling at
+10 MHz through both, and loads of 1 and 50 fF. X ended at the level A calls
+for in every case, no current over 1 uA flowed in a settled state, and no
+gate passed 3.331 V. The gates of XGATE_ON and XGATE_OFF sit on the VDDH
+pin, which is a supply and never floats, so they do not come under the rule
+that keeps thick-oxide gates off signal pins.

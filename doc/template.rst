@@ -20,9 +20,15 @@ A cell that does not use VDD still carries its rail, and the rail is a port of
 the schematic with nothing attached.
 
 TAP, LSUP_X1 and ISOLO_X1 all fit the 16-track height, so the height was not
-grown. LSUP_X1 fits with little to spare. Its pull-downs of 2.5 um fingers sit
-at the bottom, and the thick-oxide PMOS and the VDD well above them must keep
-NW.d1 (0.62 um) from their Activ, which leaves the pull-downs 0.01 um to spare.
+grown. LSUP_X1 fits with little to spare. Its two pull-downs of three 2.25 um
+fingers stand one above the other, 0.27 um apart for the poly bar that joins
+their gates, and their thick oxide ends 0.30 um short of the inset. The right
+column holds, from 0.77 um up, XOUT_N, XKEEP on its gate with their channels
+Gat.b1 (0.25 um) apart, NW.d1 (0.62 um) to the VDDH well, and in the well
+XOUT_P and the loads with NW.c1 (0.62 um) below and above them. The well ends
+0.14 um below its inset. This holds only because the cell draws the thick oxide
+itself, TGO.c (0.34 um) below the NMOS, where the kit's PCells draw it 0.52 um
+below them.
 
 ISOLO_X1 fits with room to spare. Its four PMOS share diffusion in one row of
 2.34 um, which sits under the well tie and the VDD rail, and with NW.c
@@ -81,10 +87,10 @@ signal pin is therefore drawn as a horizontal Metal1 bar at least 0.71 um long,
 because a bar of that length holds an on-track Via1 at every offset, and 0.26 um
 tall, so that a Via1 with its endcaps fits on it. No cell Metal2 runs over the
 bar or between it and the top or bottom edge of the cell on at least one side,
-so a router can leave the pin on Metal2. In LSUP_X1, A lies under the VDD rail
-and leaves upwards, and X lies over the VSS rail and leaves downwards. Both keep
-M1.e (0.22 um) from their rail because they run parallel to it for more than
-1 um.
+so a router can leave the pin on Metal2. In LSUP_X1, A lies between the NMOS
+and the PMOS of the input inverter, and X lies over the VSS rail. Both leave
+downwards. X keeps M1.e (0.22 um) from the rail because it runs parallel to it
+for more than 1 um.
 
 ``make pin-access`` (``python -m polsh pin-access``) holds every signal pin of
 every row cell in ``signoff/polsh.toml`` to this. It places each cell at the 7
@@ -116,9 +122,9 @@ it are not looked at. OpenROAD also stops looking for access points once it has
 found a few good ones, and the check judges only those. A pin of two bars, one
 fenced and one free, therefore reached only 2 of the 7 offsets in
 ``tests/test_pin_access.py``, where a router would have used the free bar. That
-test is kept as a known miss. In LSUP_X1 the access points lie on the upper bar
-and the risers of X rather than on its lower bar, and they reach every offset
-as well.
+test is kept as a known miss. In LSUP_X1, X is one bar with XOUT_N's drain strip
+rising from it, and its access points lie on the bar and at the foot of the
+strip.
 
 Rows of devices
 ---------------
@@ -128,14 +134,17 @@ kit's PCells left to right at one height. Two neighbours share a source or
 drain strip when their end strips have the same contacts and Activ and carry
 the same net, which holds for equal finger widths. Elsewhere the row leaves
 Act.b between the two Activs and joins facing strips of one net in Metal1.
-Each strip keeps its net, so the wiring is written by net name, and every rule
-value comes by its name from the table that the kit's KLayout deck checks
-against. TAP takes its ptap1 from the same module.
+A device starts with its source strip where sharing leaves the choice open,
+unless the layout names it to start with its drain. Each strip keeps its net,
+so the wiring is written by net name, and every rule value comes by its name
+from the table that the kit's KLayout deck checks against. TAP takes its ptap1
+from the same module.
 
-In LSUP_X1 the top of the cell sets the width, because the VDD well and the
-VDDH well must stand NW.b1 apart and each PMOS keeps its well enclosure. The
-table gives where the 13.44 um of its 28 sites go along the top, read from
-the layout that ``.venv/bin/python -m polsh build`` writes.
+In LSUP_X1 both the top and the bottom of the cell are full. Across the wells,
+each well holds a row of PMOS that share diffusion and the well's tie beside
+them, and the pull-downs between the wells keep NW.d1 from both. The table
+gives where the 13.92 um of its 29 sites go there, read from the layout that
+``.venv/bin/python -m polsh build`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -147,22 +156,33 @@ the layout that ``.venv/bin/python -m polsh build`` writes.
      - 0.90
      - NWell inset
    * - 0.90
-     - 3.28
-     - VDD well with its tie and the two thin PMOS sharing VDD
-   * - 3.28
-     - 5.28
-     - the thin NMOS with NW.d to each well, which takes 0.20 um more than NW.b1
-   * - 5.28
-     - 12.50
-     - VDDH well, 0.62 um around the six thick PMOS fingers that share diffusion
-   * - 12.50
-     - 13.44
-     - NWell inset and the rest of the last site
+     - 4.30
+     - VDD well, with NW.c (0.31 um), the four thin PMOS (2.34 um), 0.21 um to
+       the tie, the tie (0.30 um) and NW.e (0.24 um)
+   * - 4.30
+     - 4.92
+     - NW.d1
+   * - 4.92
+     - 8.16
+     - the pull-downs, one above the other
+   * - 8.16
+     - 8.78
+     - NW.d1
+   * - 8.78
+     - 12.89
+     - VDDH well, with NW.c1 (0.62 um), the loads (2.36 um), 0.21 um to the tie,
+       the tie (0.30 um) and NW.e1 (0.62 um)
+   * - 12.89
+     - 13.92
+     - NWell inset and 0.13 um of the last site
 
-Along the bottom the two pull-downs share their VSS strips and take 6.18 um,
-and the keepers with XOUT_N take 4.22 um. They end 1.29 um short of the right
-edge. The VDDH tie sits under the last VDDH strip of the PMOS row, where a
-pocket of the well reaches down over the keepers, so that it costs no width.
+Along the bottom, XOUT_N, XKEEP_N and XGATE_ON stand beside the pull-downs
+under the VDDH well, and the thick oxide over XGATE_ON ends 0.09 um short of
+its inset. The ties take 0.10 um of the VDD well beyond the pocket of the
+inverter's PMOS and 0.30 um of the VDDH well beyond XGATE_OFF. A tie above the
+thin PMOS would need 0.87 um up to the well's inset, where 0.31 um is left, and
+a tie between XGATE_OFF and the loads would need 1.16 um, because the PCells
+carry pSD 0.40 um past their Activ, where 0.85 um is left.
 
 Edges
 -----

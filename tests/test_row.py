@@ -121,6 +121,16 @@ def test_strips_of_three_fingers_alternate():
     assert [strip.net for strip in row.strips] == ["K", "J", "K", "J"]
 
 
+def test_drain_first_turns_a_device_that_shares_with_nothing():
+    _, row = row_of("XTHREE", drain_first=("XTHREE",))
+    assert [strip.net for strip in row.strips] == ["J", "K", "J", "K"]
+
+
+def test_sharing_goes_before_drain_first():
+    _, row = row_of("XUPPER", "XLOWER", drain_first=("XUPPER", "XLOWER"))
+    assert [strip.net for strip in row.strips] == ["F", "M", "H"]
+
+
 # Refused rows
 
 def test_mixed_models_are_refused():

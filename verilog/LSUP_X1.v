@@ -27,7 +27,7 @@ module LSUP_X1 (
     buf (X, x_function);
 
     specify
-        (A +=> X) = (0.621664, 0.916844);
+        (A +=> X) = (0.897667, 1.08635);
     endspecify
 endmodule
 `endcelldefine

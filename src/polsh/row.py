@@ -89,17 +89,20 @@ def end_profile(placed: devices.Placed, layout: db.Layout, side: str) -> tuple:
     return tuple(sorted(shapes))
 
 
-def orientations(device: Device) -> list:
-    """Net of each strip, left to right, with the source first and with the drain first."""
+def orientations(device: Device, drain_first: bool = False) -> list:
+    """Net of each strip, left to right, with the source first and with the drain first, or the other
+    way round when drain_first is set."""
     count = device.fingers + 1
     first = [device.source if i % 2 == 0 else device.drain for i in range(count)]
     second = [device.drain if i % 2 == 0 else device.source for i in range(count)]
-    return [first] if first == second else [first, second]
+    if first == second:
+        return [first]
+    return [second, first] if drain_first else [first, second]
 
 
-def choose(row_devices: list, index: int, previous: list) -> list:
+def choose(row_devices: list, index: int, previous: list, drain_first: tuple = ()) -> list:
     """The strip nets of one device, turned to share with its left neighbour or else with its right one."""
-    options = orientations(row_devices[index])
+    options = orientations(row_devices[index], row_devices[index].name in drain_first)
     if previous is not None:
         for option in options:
             if option[0] == previous[-1]:
@@ -112,8 +115,10 @@ def choose(row_devices: list, index: int, previous: list) -> list:
     return options[0]
 
 
-def place_row(drawing: Drawing, row_devices: list, x: float, y: float, align: str = "bottom") -> Row:
-    """Places devices left to right from x, with their Activ bottoms (or tops) at y."""
+def place_row(drawing: Drawing, row_devices: list, x: float, y: float, align: str = "bottom",
+              drain_first: tuple = ()) -> Row:
+    """Places devices left to right from x, with their Activ bottoms (or tops) at y. A device named in
+    drain_first starts with its drain strip wherever sharing leaves the choice open."""
     if not row_devices:
         raise RowError("a row needs at least one device")
     if align not in ("bottom", "top"):
@@ -125,7 +130,7 @@ def place_row(drawing: Drawing, row_devices: list, x: float, y: float, align: st
     previous_nets = None
     spacing = rule("Act.b")
     for index, device in enumerate(row_devices):
-        nets = choose(row_devices, index, previous_nets)
+        nets = choose(row_devices, index, previous_nets, drain_first)
         probe = devices.place(drawing.layout, None, device, 0, 0)
         height = probe.activ.height()
         bottom = y if align == "bottom" else y - height

@@ -7,7 +7,7 @@ The cells built so far are listed below. The plan's other cells, views and bench
 | cell | function | supplies | size (um) |
 |---|---|---|---|
 | TAP | substrate tie | VDD, VSS | 1.44 by 6.72 |
-| LSUP_X1 | X = A, 1.2 V to 3.3 V, cross-coupled with keepers | VDD, VDDH, VSS | 13.44 by 6.72 |
+| LSUP_X1 | X = A, 1.2 V to 3.3 V, cross-coupled with keepers | VDD, VDDH, VSS | 13.92 by 6.72 |
 | ISOLO_X1 | X = A & !ISO, holds X low while ISO is high | VDD, VSS | 4.80 by 6.72 |
 
 The row template is described in `doc/template.rst`, the sizing of LSUP_X1 in `doc/lsup_x1_study.rst`, the characterisation and the timing views in `doc/characterisation.rst`, the routed block in `doc/routed_block.rst`, the measured figures and the comparison with the kit's cells in `doc/datasheet.rst`, and the design review in `doc/design_review.rst`.
